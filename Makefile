@@ -1,0 +1,41 @@
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
+LEAVES := cbsc_core xfer_ctl quant clkgen bias tgate
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+CONFIG := signoff/dsm.toml
+PYTHON ?= python3
+
+.PHONY: netlist test unit signoff sim sine tgate clean
+
+netlist: $(NETLISTS)
+
+# xschem exits 1 without a netlist where HOME has no .xschem folder
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.sch)
+	@mkdir -p build/xschem $(HOME)/.xschem
+	cd xschem && $(XSCHEM) -o ../build/xschem $*.sch >/dev/null
+	@grep -q '^\.subckt $*' $@
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlist
+	@echo "open items (signoff/pending):"
+	@sed 's/^/  /' signoff/pending
+	signoff run $(CONFIG)
+
+test: netlist unit signoff
+
+sim: netlist
+	signoff sim $(CONFIG) mod_dc --corner tt --at spd=1
+	signoff sim $(CONFIG) sine --corner tt --at spd=1
+
+sine: netlist
+	signoff sim $(CONFIG) sine --corner tt --at spd=1
+	signoff sim $(CONFIG) sine --corner tt --at spd=0
+
+tgate: netlist
+	signoff sim $(CONFIG) tgate --corner ss_cold
+	signoff sim $(CONFIG) tgate --corner ff_cold
+
+clean:
+	rm -rf build

@@ -1,0 +1,148 @@
+"""Transfer figures of int1 from the integrator bench's record."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+COLUMNS = ["clk", "p2", "vop", "von", "vxp", "vxn", "k1", "ce", "se", "inp", "inn"]
+GAIN = 0.25
+FULL_SCALE = 1.6
+WARM = 10
+NINE = [k for group in range(3) for k in range(2 + 10 * group, 11 + 10 * group)]
+FIVE = [k for group in range(3) for k in range(32 + 6 * group, 37 + 6 * group)]
+
+
+def read_record(path, columns):
+    """Time and one array a column from an ngspice wrdata file, which repeats time before every vector."""
+    table = np.loadtxt(path, ndmin=2)
+    if table.shape[1] != 2 * len(columns):
+        raise ValueError(f"{path}: {table.shape[1]} columns, expected {2 * len(columns)}")
+    time = table[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise ValueError(f"{path}: time runs backwards")
+    return time, {name: table[:, 2 * index + 1] for index, name in enumerate(columns)}
+
+
+def crossings(time, wave, level, rising):
+    """Interpolated times at which wave passes level, upward or downward."""
+    above = wave > level
+    edges = np.flatnonzero(above[1:] != above[:-1])
+    edges = edges[above[edges + 1] == rising]
+    fraction = (level - wave[edges]) / (wave[edges + 1] - wave[edges])
+    return time[edges] + fraction * (time[edges + 1] - time[edges])
+
+
+def value_at(time, wave, moment):
+    return float(np.interp(moment, time, wave))
+
+
+def transfers(time, waves, vdd):
+    """One entry for each p2 pulse: its edges, the comparator and enable edges, and the end state."""
+    half = vdd / 2
+    rises = crossings(time, waves["p2"], half, True)
+    falls = crossings(time, waves["p2"], half, False)
+    k1_rises = crossings(time, waves["k1"], half, True)
+    ce_falls = crossings(time, waves["ce"], half, False)
+    se_falls = crossings(time, waves["se"], half, False)
+    found = []
+    for start in rises:
+        later = falls[falls > start]
+        if not len(later):
+            break
+        end = later[0]
+        k1 = k1_rises[(k1_rises > start) & (k1_rises < end)]
+        ce = ce_falls[(ce_falls > start) & (ce_falls < end + 5e-9)]
+        se = se_falls[(se_falls > start) & (se_falls < end + 5e-9)]
+        probe = end - 1e-9
+        found.append({
+            "start": start,
+            "end": end,
+            "k1": k1[0] if len(k1) else None,
+            "ce": ce[-1] if len(ce) else None,
+            "se": se[-1] if len(se) else None,
+            "u": value_at(time, waves["inp"] - waves["inn"], start - 3e-9),
+            "step": value_at(time, waves["vop"] - waves["von"], probe),
+            "vx": value_at(time, waves["vxp"] - waves["vxn"], probe),
+            "cm": value_at(time, (waves["vop"] + waves["von"]) / 2, probe),
+        })
+    return found
+
+
+def clock_period(time, clock, vdd):
+    """The median spacing of the clock's rising edges."""
+    rises = crossings(time, clock, vdd / 2, True)
+    if len(rises) < 3:
+        raise ValueError("the record holds fewer than three clock edges")
+    return float(np.median(np.diff(rises)))
+
+
+def clock_index(transfer, period, warm=WARM):
+    """The bench's clock number of a transfer, counted after the warm-up, from its p2 start at about (k + 1/2) periods."""
+    return int(round(transfer["start"] / period - 0.5)) - warm
+
+
+def best_fit_deviation(inputs, steps):
+    """Largest distance of the steps from their least-squares line, and that line's slope and intercept."""
+    inputs = np.asarray(inputs, float)
+    steps = np.asarray(steps, float)
+    if len(inputs) < 3:
+        raise ValueError("a best-fit line needs at least three points")
+    slope, intercept = np.polyfit(inputs, steps, 1)
+    return float(np.max(np.abs(steps - (slope * inputs + intercept)))), float(slope), float(intercept)
+
+
+def figures(time, waves, vdd, period):
+    by_clock = {clock_index(item, period): item for item in transfers(time, waves, vdd)}
+    wanted = NINE + FIVE
+    missing = [k for k in wanted if k not in by_clock]
+    if missing:
+        raise ValueError(f"no transfer found in clocks {missing}")
+    used = [by_clock[k] for k in wanted]
+
+    margins = [item["end"] - item["ce"] for item in used if item["ce"] is not None]
+    if len(margins) < len(used):
+        raise ValueError("a transfer has no falling charge enable")
+    stops = [max(item["ce"], item["se"]) - item["k1"] for item in used if item["k1"] is not None and item["se"] is not None]
+
+    deviations = []
+    for group in range(3):
+        points = [by_clock[k] for k in NINE[9 * group:9 * group + 9]]
+        deviation, slope, intercept = best_fit_deviation([p["u"] for p in points], [p["step"] for p in points])
+        deviations.append(deviation)
+        if group == 0:
+            gain, offset = slope, intercept
+    inl = max(deviations) / GAIN / FULL_SCALE * 100
+
+    levels = {v: [by_clock[k]["step"] for k in FIVE[5 * (v + 1):5 * (v + 1) + 5]] for v in (-1, 0, 1)}
+    middle = np.mean([(plus + minus) / 2 - zero for plus, minus, zero in zip(levels[1], levels[-1], levels[0])])
+
+    nominal = [by_clock[k]["cm"] for k in NINE[:9]]
+    result = {
+        "margin_ns": min(margins) * 1e9,
+        "inl_pct": inl,
+        "overshoot_mv": max(abs(item["vx"]) for item in used) * 1e3,
+        "cm_end_mv": (max(nominal) - min(nominal)) * 1e3,
+        "gain": gain,
+        "offset_mv": offset / gain * 1e3,
+        "dac_mid_mv": middle / GAIN * 1e3,
+        "crossed": sum(item["k1"] is not None for item in used),
+        "transfers": len(used),
+    }
+    if stops:
+        result["stop_ns"] = max(stops) * 1e9
+    return result
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    time, waves = read_record(folder / "integrator.txt", COLUMNS)
+    period = clock_period(time, waves["clk"], vdd)
+    for name, value in figures(time, waves, vdd, period).items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

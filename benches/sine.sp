@@ -1,0 +1,39 @@
+* sine: whole modulator with a -5 dBFS coherent sine over 1024 clocks
+
+.param period={spd > 0.5 ? 125n : 500n}
+.param tmax={spd > 0.5 ? 0.5n : 1n}
+.param cycles=3 points=1024 settle=16
+.param amplitude={0.8*10**(-5/20)}
+.include ../spice/int1.spice
+.include ../spice/int2.spice
+.include ../spice/dsm.spice
+
+vdd vdd 0 {vdd}
+vcms vcms 0 {vcm}
+rcm vcms vcm 100
+vrps vrps 0 {vrefp}
+rrp vrps vrefp 100
+vrns vrns 0 {vrefn}
+rrn vrns vrefn 100
+
+vclk clk 0 pulse(0 {vdd} 0 1n 1n {period/2-1n} {period})
+vspd spd 0 {spd*vdd}
+vrst rst_n 0 pwl(0 0 {2*period + period/4} 0 {2*period + period/4 + 1n} {vdd})
+
+* three signal periods in 1024 clocks, in band at both rates
+vip ips vcms sin(0 {amplitude/2} {cycles/(points*period)} 0 0 0)
+vin ins vcms sin(0 {amplitude/2} {cycles/(points*period)} 0 0 180)
+rip ips inp 100
+rin ins inn 100
+
+xdut inp inn clk spd rst_n qh ql vcm vrefp vrefn vdd 0 dsm
+
+.save v(clk) v(qh) v(ql) v(inp) v(inn)
+.tran {tmax} {(2 + settle + points)*period}
+
+.control
+set num_threads=1
+run
+wrdata sine.txt v(clk) v(qh) v(ql) v(inp) v(inn)
+.endc
+.end

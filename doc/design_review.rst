@@ -1,0 +1,179 @@
+Design review
+=============
+
+The plan was reviewed twice by reading and hand calculation before any circuit existed. This table
+keeps each finding with the case that fails, its severity, what the design does about it and the
+bench or run that shows the result. A result marked "not run yet" belongs to a later step (corners,
+mismatch, the model or the drawn core). Figures name the run that made them, as listed under
+Results in the README.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result so far
+   * - R1
+     - 0.6 uA of crossing current needs over 100 ns to ramp from the preset, against a 40 ns window
+     - serious
+     - The crossing current is set near 3 uA at tt by Mvcn1 (W 20 um, L 1 um) and x, and the
+       budgeted overshoot is removed as offset
+     - integrator margin_ns and overshoot_mv in both modes; every corner not run yet
+   * - R2
+     - K1's flicker noise was missing and an nfet pair gives about 100 uV in band
+     - serious
+     - pfet input pair of at least 4 um^2 a device in zcd
+     - the model's noise rows, not built yet
+   * - R3
+     - The 2 MHz DC run and the DC row at every corner overrun the run limit
+     - serious
+     - mod_dc ties its step limit to the mode and sets its own time limit, circuit faults aim at the
+       integrator bench
+     - wall time of each bench at tt in the README
+   * - R4
+     - 0.1% of cubic INL gives a third harmonic near -66 dBc and SNDR below 70 dB
+     - serious
+     - INL aim of 0.03% best fit, referred to the input
+     - integrator inl_pct; the model's harmonic not built yet
+   * - R5
+     - Standard-threshold gates are off near mid-rail at ss, 1.7 V, -40 C
+     - serious
+     - tgate of nfet_01v8_lvt W 1.6 um and pfet_01v8_lvt W 3.7 um, at most 6 kohm from 0.5 to 1.3 V
+       at ss_cold
+     - tgate bench (make tgate) at ss_cold and ff_cold
+   * - R6
+     - The level-shifter's charge lands on the virtual ground when the gates are pulled off
+     - serious
+     - The current stops at cascode switches in the drains, the level-shifter's switch on Vinx opens
+       at done, and the gates return to Mth's node only in the sampling phase
+     - int_offset at tt; the step at u = 0 in the integrator bench
+   * - R7
+     - K1 not recovered within the preset ends the next transfer at once
+     - serious
+     - K1's decision stage is reset while the preset lasts, and xfer_ctl's flip-flop is reset by the
+       preset
+     - integrator bench (every transfer must cross: crossed equals transfers); ss_cold and ff_cold
+       not run yet
+   * - R8
+     - Charging-pair asymmetry moves the end-of-transfer common mode with the step
+     - serious
+     - Mth, Mvcn1, Mvcn2 and the mirror at L = 1 um; the replica branch stays biased between
+       transfers so the mirror does not start from cut-off
+     - integrator cm_end_mv; the chg bench at ss_cold not built yet
+   * - R9
+     - An input common mode 20 mV high takes the slow mode's overdrive away
+     - serious
+     - x gives 70 mV (8 MHz) and 40 mV (2 MHz) of VCM - Vdcsh; the integrator bench runs VCM and
+       VCM +- 20 mV
+     - integrator bench at tt; ss_cold and ss_hot not run yet
+   * - Cd2
+     - Cd2 on int1's output makes c2 = 0.3125
+     - minor
+     - Cd2's bottom plate parks at VCM in p2, its top plate shares int2's input node
+     - mod_dc; the model's step comparison not built yet
+   * - SPD change
+     - Transfers at 8 MHz with the slow x fail for two or three clocks
+     - minor
+     - 16-clock internal reset in dsm_ctrl
+     - dsm_ctrl not built yet
+   * - Overload detector
+     - A run-length detector fires on valid inputs above 0.9 FS
+     - minor
+     - none fitted, the phase end ends a transfer that cannot cross
+     - mod_dc at +-0.95 FS, not run yet
+   * - Latches at power-up
+     - QH = 1 with QL = 0 shorts VREFP to VREFN through the DAC
+     - minor
+     - RST_N clears the latches to the zero code 01 and the decoder takes 10 as zero
+     - mod_dc starts from RST_N; a power-up run with CLK held low not run yet
+   * - Stopped clock
+     - Held state leaks away at 85 C
+     - minor
+     - The datasheet gives the 32 codes after a restart as invalid
+     - not run yet
+   * - Square law
+     - In weak inversion the mode ratio of the crossing current is not the square-law one
+     - minor
+     - Budgets use the exponential law
+     - the model's fit, not built yet
+   * - Int2 and quantizer noise
+     - 5.3 uV, not below 3 uV
+     - minor
+     - budgeted at 5 uV
+     - the model's noise rows, not built yet
+   * - Level-shifter kT/C
+     - 7.6 uV in band with 0.1 pF
+     - minor
+     - C1 + C2 = 0.57 pF at 8 MHz
+     - the model's noise rows, not built yet
+   * - Mth mismatch in the slow mode
+     - -8 mV of Mth to Mvcn1 mismatch loses the 40 ns margin
+     - minor
+     - 40 mV of overdrive, common-centroid group in layout
+     - integrator mismatch at SPD = 0, not run yet
+   * - K1 at quarter bias
+     - delay 7 to 10 ns in the slow mode
+     - minor
+     - budgeted at 8 ns
+     - integrator stop_ns at SPD = 0
+   * - Preset switch to VREFP
+     - only its pfet conducts at ss_cold
+     - minor
+     - three tgates in parallel on int1's preset
+     - integrator bench at ss_cold, not run yet
+   * - DC row in one mode
+     - the row names no mode
+     - minor
+     - mod_dc runs both modes
+     - mod_dc at spd 0 and 1
+   * - Model step referral
+     - an error applied from reset counts 5.2 times too much
+     - minor
+     - the model's step form from the plan
+     - the model, not built yet
+   * - CI time
+     - 35 minutes estimated before the 2 MHz factor
+     - minor
+     - stated and measured
+     - wall times in the README
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result so far
+   * - 1
+     - A DAC middle level off by 5 mV gives a second harmonic near -55 dBc while the model, fitted
+       at v = 0 alone, reports over 70 dB
+     - serious
+     - The integrator bench measures the step at v = -1, 0 and +1 and prints the middle level's
+       input-referred error (dac_mid_mv); the model must fit each level
+     - integrator dac_mid_mv; the model's per-level fit not built yet
+   * - 2
+     - The whole modulator never converts a sine or runs with mismatch on transistors
+     - serious
+     - make sine runs a -5 dBFS sine over 1024 clocks in both modes
+     - make sine; mismatch runs of the whole modulator not run yet
+   * - 3
+     - Offset checked in one mode at one common mode can pass while another reaches 34 mV
+     - serious
+     - int_offset runs both modes at VCM and VCM +- 20 mV and prints the signed worst
+     - int_offset, 30 seeds at tt
+   * - 4
+     - inl_pct taken on the output step reads four times too small
+     - serious
+     - inl_pct is the output step's best-fit deviation divided by the gain of 0.25, then by 1.6 V
+     - integrator inl_pct, and its unit test with a known cubic

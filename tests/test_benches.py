@@ -1,0 +1,275 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import cmfb  # noqa: E402
+import int_offset  # noqa: E402
+import integrator  # noqa: E402
+import mod_dc  # noqa: E402
+
+CASES = Path(__file__).parent / "cases"
+
+
+# edges
+
+def test_crossings_of_a_ramp_are_interpolated():
+    time = np.linspace(0, 10e-9, 11)
+    wave = np.linspace(0, 1.8, 11)
+    assert integrator.crossings(time, wave, 0.9, True) == pytest.approx([5e-9])
+    assert len(integrator.crossings(time, wave, 0.9, False)) == 0
+
+
+def test_crossings_keep_rising_and_falling_apart():
+    time = np.arange(0, 100e-9, 0.1e-9)
+    wave = 0.9 + 0.9 * np.sin(2 * np.pi * time / 40e-9)
+    rising = integrator.crossings(time, wave, 0.9, True)
+    falling = integrator.crossings(time, wave, 0.9, False)
+    assert rising[1] == pytest.approx(40e-9, abs=1e-12)
+    assert falling[0] == pytest.approx(20e-9, abs=1e-12)
+
+
+# best-fit line
+
+def test_best_fit_deviation_finds_a_known_cubic():
+    inputs = np.linspace(-0.8, 0.8, 9)
+    steps = 0.25 * inputs + 0.002 * (inputs / 0.8) ** 3
+    deviation, slope, intercept = integrator.best_fit_deviation(inputs, steps)
+    residual = steps - np.polyval(np.polyfit(inputs, steps, 1), inputs)
+    assert deviation == pytest.approx(np.max(np.abs(residual)))
+    assert 0.0004 < deviation < 0.001
+    assert slope == pytest.approx(0.25, abs=0.002)
+    assert intercept == pytest.approx(0, abs=1e-12)
+
+
+def test_best_fit_deviation_of_a_line_is_zero():
+    inputs = np.linspace(-0.8, 0.8, 9)
+    deviation, slope, _ = integrator.best_fit_deviation(inputs, 0.5 * inputs + 0.01)
+    assert deviation == pytest.approx(0, abs=1e-12)
+    assert slope == pytest.approx(0.5)
+
+
+def test_best_fit_needs_three_points():
+    with pytest.raises(ValueError):
+        integrator.best_fit_deviation([0, 1], [0, 1])
+
+
+# record reading
+
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(OSError):
+        integrator.read_record(tmp_path / "absent.txt", integrator.COLUMNS)
+
+
+def test_garbled_record_fails(tmp_path):
+    path = tmp_path / "garbled.txt"
+    path.write_text("0 1 0 2\n1e-9 x 1e-9 y\n")
+    with pytest.raises(ValueError):
+        integrator.read_record(path, ["a", "b"])
+
+
+def test_record_with_a_missing_column_fails(tmp_path):
+    path = tmp_path / "short.txt"
+    path.write_text("0 1 0 2\n1e-9 1 1e-9 2\n")
+    with pytest.raises(ValueError):
+        integrator.read_record(path, ["a", "b", "c"])
+
+
+# synthetic integrator record
+
+def synthetic_integrator(period=125e-9, delay=2e-9, stop=0.5e-9, cubic=0.0, vdd=1.8, drop=None):
+    """Square p2, k1 rising at a fixed time into each transfer, ce and se falling 'stop' later, and the step as given."""
+    step = 0.05e-9
+    warm = integrator.WARM
+    time = np.arange(0, (50 + warm) * period, step)
+    phase = time % period
+    clock = np.floor(time / period).astype(int) - warm
+    p2 = np.where((phase > period / 2 + 2e-9) & (phase < period - 0.5e-9), vdd, 0.0)
+    crossing = period / 2 + 2e-9 + 20e-9
+    k1 = np.where((phase > crossing + delay) & (p2 > 0), vdd, 0.0)
+    done = phase > crossing + delay + stop
+    ce = np.where((phase > period / 2 + 6e-9) & ~done & (p2 > 0), vdd, 0.0)
+    se = np.where((p2 > 0) & ~done, vdd, 0.0)
+    if drop is not None:
+        k1[clock == drop] = 0
+    u = np.zeros_like(time)
+    level = np.zeros_like(time)
+    for k in range(1, 49):
+        if k <= 30:
+            index = max((k - 1) % 10 - 1, 0)
+            value = -0.8 + 0.2 * index
+        else:
+            index = max((k - 31) % 6 - 1, 0)
+            value = -0.65 + 0.35 * index
+            level[clock == k] = (k - 31) // 6 - 1
+        u[clock == k] = value
+    inp, inn = 0.9 + u / 2, 0.9 - u / 2
+    x1 = 0.25 * (u - 0.8 * level) + cubic * (u / 0.8) ** 3
+    x1 = np.where(phase > period / 2 + 2e-9, x1, 0.0)
+    vop, von = 0.9 + x1 / 2, 0.9 - x1 / 2
+    vx = np.full_like(time, 0.004)
+    return time, {"clk": np.where(phase < period / 2, vdd, 0.0), "p2": p2, "vop": vop, "von": von,
+                  "vxp": 0.9 + vx / 2, "vxn": 0.9 - vx / 2, "k1": k1, "ce": ce, "se": se, "inp": inp, "inn": inn}
+
+
+def test_integrator_figures_of_a_known_record():
+    time, waves = synthetic_integrator()
+    result = integrator.figures(time, waves, 1.8, 125e-9)
+    transfer_end = 125e-9 - 0.5e-9
+    decided = 125e-9 / 2 + 2e-9 + 20e-9 + 2e-9 + 0.5e-9
+    assert result["margin_ns"] == pytest.approx((transfer_end - decided) * 1e9, abs=0.1)
+    assert result["stop_ns"] == pytest.approx(0.5, abs=0.1)
+    assert result["inl_pct"] == pytest.approx(0, abs=1e-3)
+    assert result["gain"] == pytest.approx(0.25, abs=1e-3)
+    assert result["overshoot_mv"] == pytest.approx(4, abs=0.01)
+    assert result["dac_mid_mv"] == pytest.approx(0, abs=1e-6)
+    assert result["crossed"] == 42
+    assert result["transfers"] == 42
+
+
+def test_integrator_inl_is_referred_to_the_input():
+    time, waves = synthetic_integrator(cubic=0.002)
+    deviation, _, _ = integrator.best_fit_deviation(np.linspace(-0.8, 0.8, 9), 0.002 * np.linspace(-1, 1, 9) ** 3)
+    result = integrator.figures(time, waves, 1.8, 125e-9)
+    assert result["inl_pct"] == pytest.approx(deviation / 0.25 / 1.6 * 100, rel=0.02)
+
+
+def test_integrator_stop_grows_with_a_slower_flip_flop():
+    fast = integrator.figures(*synthetic_integrator(stop=0.5e-9), 1.8, 125e-9)
+    slow = integrator.figures(*synthetic_integrator(stop=2e-9), 1.8, 125e-9)
+    assert slow["stop_ns"] == pytest.approx(2.0, abs=0.1)
+    assert slow["margin_ns"] == pytest.approx(fast["margin_ns"] - 1.5, abs=0.1)
+
+
+def test_integrator_counts_a_transfer_without_a_decision():
+    result = integrator.figures(*synthetic_integrator(drop=34), 1.8, 125e-9)
+    assert result["crossed"] == 41
+
+
+def test_integrator_record_cut_short_fails():
+    time, waves = synthetic_integrator()
+    keep = time < (30 + integrator.WARM) * 125e-9
+    with pytest.raises(ValueError):
+        integrator.figures(time[keep], {name: wave[keep] for name, wave in waves.items()}, 1.8, 125e-9)
+
+
+# bitstream and dc error
+
+def test_decode_treats_the_unused_code_as_zero():
+    qh = np.array([True, False, False, True])
+    ql = np.array([True, True, False, False])
+    assert list(mod_dc.decode(qh, ql)) == [1, 0, -1, 0]
+
+
+def levels_record(means, inputs):
+    codes, applied = [0, 0], [0.0, 0.0]
+    for mean, value in zip(means, inputs):
+        ones = int(round((mean + 1) / 2 * 128))
+        measured = [1] * ones + [-1] * (128 - ones)
+        codes += [0] * 8 + measured
+        applied += [value] * 136
+    return np.array(codes), np.array(applied)
+
+
+def test_dc_error_of_a_known_bitstream():
+    codes, applied = levels_record([-0.5, 0.0, 0.5], [-0.4, 0.0, 0.4])
+    result = mod_dc.dc_figures(codes, applied)
+    assert result["error_pct"] == pytest.approx(0, abs=1e-9)
+    assert result["offset_mv"] == pytest.approx(0, abs=1e-9)
+
+
+def test_dc_error_takes_the_worse_level_in_both_orders():
+    low_bad = mod_dc.dc_figures(*levels_record([-0.5 - 6 / 128, 0.0, 0.5 + 2 / 128], [-0.4, 0.0, 0.4]))
+    high_bad = mod_dc.dc_figures(*levels_record([-0.5 - 2 / 128, 0.0, 0.5 + 6 / 128], [-0.4, 0.0, 0.4]))
+    expected = 6 / 128 * 0.8 / 1.6 * 100
+    assert low_bad["error_pct"] == pytest.approx(expected)
+    assert high_bad["error_pct"] == pytest.approx(expected)
+
+
+def test_dc_error_removes_the_middle_level():
+    result = mod_dc.dc_figures(*levels_record([-0.5 + 0.25, 0.25, 0.5 + 0.25], [-0.4, 0.0, 0.4]))
+    assert result["error_pct"] == pytest.approx(0, abs=1e-9)
+    assert result["offset_mv"] == pytest.approx(0.25 * 0.8 * 1e3)
+
+
+def test_dc_error_sees_a_factor_of_two():
+    result = mod_dc.dc_figures(*levels_record([-0.25, 0.0, 0.25], [-0.4, 0.0, 0.4]))
+    assert result["error_pct"] == pytest.approx(0.2 / 1.6 * 100)
+
+
+def test_short_bitstream_fails():
+    codes, applied = levels_record([-0.5, 0.0, 0.5], [-0.4, 0.0, 0.4])
+    with pytest.raises(ValueError):
+        mod_dc.dc_figures(codes[:300], applied[:300])
+
+
+def test_bitstream_reads_each_clock():
+    period, vdd = 125e-9, 1.8
+    time = np.arange(0, 10 * period, 0.5e-9)
+    phase = time % period
+    clock = np.floor(time / period).astype(int)
+    pattern = np.array([1, 0, -1, 1, 1, 0, -1, -1, 0, 1])
+    value = pattern[clock]
+    waves = {"clk": np.where(phase < period / 2, vdd, 0.0),
+             "qh": np.where(value == 1, vdd, 0.0), "ql": np.where(value >= 0, vdd, 0.0),
+             "inp": np.full_like(time, 0.9), "inn": np.full_like(time, 0.9)}
+    codes, _ = mod_dc.bitstream(time, waves, vdd, period)
+    assert list(codes) == list(pattern[1:len(codes) + 1])
+
+
+# cmfb settling
+
+def test_settle_clocks_of_a_decaying_common_mode():
+    levels = 0.9 + 0.2 * 0.7 ** np.arange(40)
+    clocks, final = cmfb.settle_clocks(levels)
+    assert final == pytest.approx(0.9, abs=1e-4)
+    assert clocks == int(np.ceil(np.log(0.02 / 0.2) / np.log(0.7)))
+
+
+def test_settle_clocks_see_a_late_excursion():
+    levels = np.full(40, 0.9)
+    levels[25] = 0.95
+    assert cmfb.settle_clocks(levels)[0] == 26
+
+
+def test_settle_clocks_need_a_tail():
+    with pytest.raises(ValueError):
+        cmfb.settle_clocks([0.9, 0.9, 0.9])
+
+
+# offset
+
+def offset_groups(values):
+    return {key: [0.0, 0.25 * value, 0.5 * value, 0.75 * value] for key, value in values.items()}
+
+
+def test_offset_keeps_the_sign_of_the_worst_in_both_orders():
+    keys = [("8m", 0), ("8m", 1), ("8m", 2), ("2m", 0), ("2m", 1), ("2m", 2)]
+    first = dict(zip(keys, [0.004, -0.012, 0.001, 0.002, 0.003, 0.010]))
+    second = dict(zip(keys, [0.004, 0.012, 0.001, 0.002, 0.003, -0.010]))
+    found = int_offset.offsets(offset_groups(first))
+    assert max(found.values(), key=abs) == pytest.approx(-0.012)
+    found = int_offset.offsets(offset_groups(second))
+    assert max(found.values(), key=abs) == pytest.approx(0.012)
+
+
+def test_offset_needs_every_group():
+    groups = offset_groups({("8m", 0): 0.001, ("8m", 1): 0.002})
+    with pytest.raises(ValueError):
+        int_offset.offsets(groups)
+
+
+def test_clock_period_of_both_rates():
+    for period in (125e-9, 500e-9):
+        time = np.arange(0, 20 * period, period / 500)
+        clock = np.where(time % period < period / 2, 1.8, 0.0)
+        assert integrator.clock_period(time, clock, 1.8) == pytest.approx(period, rel=1e-3)
+
+
+def test_clock_period_needs_edges():
+    time = np.linspace(0, 1e-6, 100)
+    with pytest.raises(ValueError):
+        integrator.clock_period(time, np.zeros_like(time), 1.8)

@@ -1,0 +1,99 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -400 0 0 0 {name=p1 lab=vinx}
+C {opin.sym} -400 20 0 0 {name=p2 lab=vg}
+C {ipin.sym} -400 40 0 0 {name=p3 lab=vrefp}
+C {ipin.sym} -400 60 0 0 {name=p4 lab=vrefn}
+C {ipin.sym} -400 80 0 0 {name=p5 lab=le}
+C {ipin.sym} -400 100 0 0 {name=p6 lab=leb}
+C {ipin.sym} -400 120 0 0 {name=p7 lab=ps}
+C {ipin.sym} -400 140 0 0 {name=p8 lab=psb}
+C {ipin.sym} -400 160 0 0 {name=p9 lab=spd}
+C {ipin.sym} -400 180 0 0 {name=p10 lab=spdb}
+C {ipin.sym} -400 200 0 0 {name=p11 lab=bp}
+C {iopin.sym} -400 220 0 0 {name=p12 lab=vdd}
+C {iopin.sym} -400 240 0 0 {name=p13 lab=vss}
+T {threshold replica} 0 -120 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -40 0 0 {name=MPTH L=2 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -70 0 1 {name=l1 lab=vdd}
+C {lab_pin.sym} -20 -40 0 0 {name=l2 lab=bp}
+C {lab_pin.sym} 20 -10 0 1 {name=l3 lab=vth}
+C {lab_pin.sym} 20 -40 0 1 {name=l4 lab=vdd}
+T {2 uA, 2/5 of the 5 uA diode} 40 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 80 0 0 {name=MTH L=1 W=50 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 50 0 1 {name=l5 lab=vth}
+C {lab_pin.sym} -20 80 0 0 {name=l6 lab=vth}
+C {lab_pin.sym} 20 110 0 1 {name=l7 lab=vss}
+C {lab_pin.sym} 20 80 0 1 {name=l8 lab=vss}
+T {2.5x mvcn1 at its length, weak inversion at 2 uA} 40 70 0 0 0.2 0.2 {}
+T {shift capacitors, x = c1/c2} 400 -120 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=C2 model=cap_mim_m3_1 W=11.14 L=11.14 MF=1 spiceprefix=X}
+C {lab_pin.sym} 400 -30 0 0 {name=l9 lab=t2}
+C {lab_pin.sym} 400 30 0 0 {name=l10 lab=vg}
+T {0.255 pF on vrefp} 420 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=C1 model=cap_mim_m3_1 W=12.33 L=12.33 MF=1 spiceprefix=X}
+C {lab_pin.sym} 600 -30 0 0 {name=l11 lab=t1}
+C {lab_pin.sym} 600 30 0 0 {name=l12 lab=vg}
+T {0.312 pF on vrefn, x = 1.22 alone} 620 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=CX model=cap_mim_m3_1 W=4.93 L=4.93 MF=1 spiceprefix=X}
+C {lab_pin.sym} 800 -30 0 0 {name=l13 lab=t1}
+C {lab_pin.sym} 800 30 0 0 {name=l14 lab=cxb}
+T {52 fF joins c1 at spd = 1, x = 1.42} 820 -10 0 0 0.2 0.2 {}
+T {sampling phase} 0 260 0 0 0.3 0.3 {}
+C {tgate.sym} 100 400 0 0 {name=XS1}
+C {lab_pin.sym} 60 400 0 0 {name=l15 lab=t2}
+C {lab_pin.sym} 140 400 0 1 {name=l16 lab=vrefp}
+C {lab_pin.sym} 100 360 0 0 {name=l17 lab=ps}
+C {lab_pin.sym} 100 440 0 0 {name=l18 lab=psb}
+C {lab_pin.sym} 120 360 0 1 {name=l19 lab=vdd}
+C {lab_pin.sym} 120 440 0 1 {name=l20 lab=vss}
+C {tgate.sym} 300 400 0 0 {name=XS2}
+C {lab_pin.sym} 260 400 0 0 {name=l21 lab=t1}
+C {lab_pin.sym} 340 400 0 1 {name=l22 lab=vrefn}
+C {lab_pin.sym} 300 360 0 0 {name=l23 lab=ps}
+C {lab_pin.sym} 300 440 0 0 {name=l24 lab=psb}
+C {lab_pin.sym} 320 360 0 1 {name=l25 lab=vdd}
+C {lab_pin.sym} 320 440 0 1 {name=l26 lab=vss}
+C {tgate.sym} 500 400 0 0 {name=XS5}
+C {lab_pin.sym} 460 400 0 0 {name=l27 lab=vg}
+C {lab_pin.sym} 540 400 0 1 {name=l28 lab=vth}
+C {lab_pin.sym} 500 360 0 0 {name=l29 lab=ps}
+C {lab_pin.sym} 500 440 0 0 {name=l30 lab=psb}
+C {lab_pin.sym} 520 360 0 1 {name=l31 lab=vdd}
+C {lab_pin.sym} 520 440 0 1 {name=l32 lab=vss}
+T {gates held at vth while sampling} 440 460 0 0 0.2 0.2 {}
+T {transfer phase, opened at done} 0 520 0 0 0.3 0.3 {}
+C {tgate.sym} 100 640 0 0 {name=XS3}
+C {lab_pin.sym} 60 640 0 0 {name=l33 lab=t2}
+C {lab_pin.sym} 140 640 0 1 {name=l34 lab=vinx}
+C {lab_pin.sym} 100 600 0 0 {name=l35 lab=le}
+C {lab_pin.sym} 100 680 0 0 {name=l36 lab=leb}
+C {lab_pin.sym} 120 600 0 1 {name=l37 lab=vdd}
+C {lab_pin.sym} 120 680 0 1 {name=l38 lab=vss}
+C {tgate.sym} 300 640 0 0 {name=XS4}
+C {lab_pin.sym} 260 640 0 0 {name=l39 lab=t1}
+C {lab_pin.sym} 340 640 0 1 {name=l40 lab=vinx}
+C {lab_pin.sym} 300 600 0 0 {name=l41 lab=le}
+C {lab_pin.sym} 300 680 0 0 {name=l42 lab=leb}
+C {lab_pin.sym} 320 600 0 1 {name=l43 lab=vdd}
+C {lab_pin.sym} 320 680 0 1 {name=l44 lab=vss}
+T {mode ratio} 600 520 0 0 0.3 0.3 {}
+C {tgate.sym} 700 640 0 0 {name=XS6}
+C {lab_pin.sym} 660 640 0 0 {name=l45 lab=cxb}
+C {lab_pin.sym} 740 640 0 1 {name=l46 lab=vg}
+C {lab_pin.sym} 700 600 0 0 {name=l47 lab=spd}
+C {lab_pin.sym} 700 680 0 0 {name=l48 lab=spdb}
+C {lab_pin.sym} 720 600 0 1 {name=l49 lab=vdd}
+C {lab_pin.sym} 720 680 0 1 {name=l50 lab=vss}
+C {tgate.sym} 900 640 0 0 {name=XS7}
+C {lab_pin.sym} 860 640 0 0 {name=l51 lab=cxb}
+C {lab_pin.sym} 940 640 0 1 {name=l52 lab=vth}
+C {lab_pin.sym} 900 600 0 0 {name=l53 lab=spdb}
+C {lab_pin.sym} 900 680 0 0 {name=l54 lab=spd}
+C {lab_pin.sym} 920 600 0 1 {name=l55 lab=vdd}
+C {lab_pin.sym} 920 680 0 1 {name=l56 lab=vss}
+T {cx parked on vth in the slow mode} 840 700 0 0 0.2 0.2 {}
