@@ -26,16 +26,14 @@ signoff: netlist
 test: netlist unit signoff
 
 sim: netlist
-	signoff sim $(CONFIG) mod_dc --corner tt --at spd=1
-	signoff sim $(CONFIG) sine --corner tt --at spd=1
+	signoff sim $(CONFIG) mod_dc_long --corner tt --at spd=1 --out build/signoff/sim_dc
+	signoff sim $(CONFIG) sine --corner tt --at spd=1 --out build/signoff/sim_sine
 
 sine: netlist
-	signoff sim $(CONFIG) sine --corner tt --at spd=1
-	signoff sim $(CONFIG) sine --corner tt --at spd=0
+	signoff sim $(CONFIG) sine --corner tt --at spd=0,1 --out build/signoff/sine
 
 tgate: netlist
-	signoff sim $(CONFIG) tgate --corner ss_cold
-	signoff sim $(CONFIG) tgate --corner ff_cold
+	signoff sim $(CONFIG) tgate --corner ss_cold,ff_cold --out build/signoff/tgate
 
 clean:
 	rm -rf build

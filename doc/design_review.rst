@@ -24,7 +24,8 @@ First review
      - serious
      - The crossing current is set near 3 uA at tt by Mvcn1 (W 20 um, L 1 um) and x, and the
        budgeted overshoot is removed as offset
-     - integrator margin_ns and overshoot_mv in both modes; every corner not run yet
+     - integrator margin_ns: 24.5 ns at tt, 8.5 ns at ss_hot (missed); 2 MHz at least 168 ns at every
+       corner
    * - R2
      - K1's flicker noise was missing and an nfet pair gives about 100 uV in band
      - serious
@@ -35,43 +36,45 @@ First review
      - serious
      - mod_dc ties its step limit to the mode and sets its own time limit, circuit faults aim at the
        integrator bench
-     - wall time of each bench at tt in the README
+     - wall times in the README; mod_dc takes 73 minutes at 8 MHz and over two hours at 2 MHz, so CI
+       gives it 15 minutes and its rows stay open
    * - R4
      - 0.1% of cubic INL gives a third harmonic near -66 dBc and SNDR below 70 dB
      - serious
      - INL aim of 0.03% best fit, referred to the input
-     - integrator inl_pct; the model's harmonic not built yet
+     - integrator inl_pct 0.16% at tt in both modes, 31.7% at ss_cold (missed); the model's harmonic
+       not built yet
    * - R5
      - Standard-threshold gates are off near mid-rail at ss, 1.7 V, -40 C
      - serious
      - tgate of nfet_01v8_lvt W 1.6 um and pfet_01v8_lvt W 3.7 um, at most 6 kohm from 0.5 to 1.3 V
        at ss_cold
-     - tgate bench (make tgate) at ss_cold and ff_cold
+     - tgate bench at every corner: 5.78 kohm at ss_cold, 1.61 kohm at ff_cold (met)
    * - R6
      - The level-shifter's charge lands on the virtual ground when the gates are pulled off
      - serious
      - The current stops at cascode switches in the drains, the level-shifter's switch on Vinx opens
        at done, and the gates return to Mth's node only in the sampling phase
-     - int_offset at tt; the step at u = 0 in the integrator bench
+     - int_offset: -28.3 mV nominal at 2 MHz (missed); the step at u = 0 in the integrator bench
    * - R7
      - K1 not recovered within the preset ends the next transfer at once
      - serious
      - K1's decision stage is reset while the preset lasts, and xfer_ctl's flip-flop is reset by the
        preset
-     - integrator bench (every transfer must cross: crossed equals transfers); ss_cold and ff_cold
-       not run yet
+     - integrator bench: every transfer crossed at every corner, but at ss_cold K1 decides right
+       after its reset ends, so R7 is not closed there
    * - R8
      - Charging-pair asymmetry moves the end-of-transfer common mode with the step
      - serious
      - Mth, Mvcn1, Mvcn2 and the mirror at L = 1 um; the replica branch stays biased between
        transfers so the mirror does not start from cut-off
-     - integrator cm_end_mv; the chg bench at ss_cold not built yet
+     - integrator cm_end_mv 33 mV spread at tt 8 MHz (aim 2 mV, open); the chg bench not built yet
    * - R9
      - An input common mode 20 mV high takes the slow mode's overdrive away
      - serious
      - x gives 70 mV (8 MHz) and 40 mV (2 MHz) of VCM - Vdcsh; the integrator bench runs VCM and
        VCM +- 20 mV
-     - integrator bench at tt; ss_cold and ss_hot not run yet
+     - integrator bench at VCM +- 20 mV at every corner; margins as for R1
    * - Cd2
      - Cd2 on int1's output makes c2 = 0.3125
      - minor
@@ -121,17 +124,17 @@ First review
      - delay 7 to 10 ns in the slow mode
      - minor
      - budgeted at 8 ns
-     - integrator stop_ns at SPD = 0
+     - integrator stop_ns at SPD = 0: 0.48 ns at tt, 0.74 ns at ss_cold (met)
    * - Preset switch to VREFP
      - only its pfet conducts at ss_cold
      - minor
      - three tgates in parallel on int1's preset
-     - integrator bench at ss_cold, not run yet
+     - integrator bench at ss_cold: margin 22.8 ns at 8 MHz
    * - DC row in one mode
      - the row names no mode
      - minor
      - mod_dc runs both modes
-     - mod_dc at spd 0 and 1
+     - mod_dc at spd 0 and 1, open in CI (time)
    * - Model step referral
      - an error applied from reset counts 5.2 times too much
      - minor
@@ -161,19 +164,20 @@ Second review
      - serious
      - The integrator bench measures the step at v = -1, 0 and +1 and prints the middle level's
        input-referred error (dac_mid_mv); the model must fit each level
-     - integrator dac_mid_mv; the model's per-level fit not built yet
+     - integrator dac_mid_mv: 17.6 mV at tt, against a 0.5 mV budget (open); the model's per-level
+       fit not built yet
    * - 2
      - The whole modulator never converts a sine or runs with mismatch on transistors
      - serious
      - make sine runs a -5 dBFS sine over 1024 clocks in both modes
-     - make sine; mismatch runs of the whole modulator not run yet
+     - make sine at 8 MHz (README); 2 MHz and the mismatch runs of the whole modulator not run yet
    * - 3
      - Offset checked in one mode at one common mode can pass while another reaches 34 mV
      - serious
      - int_offset runs both modes at VCM and VCM +- 20 mV and prints the signed worst
-     - int_offset, 30 seeds at tt
+     - int_offset, 30 seeds at tt: nominal -28.3 mV, four seeds over 280 mV (missed)
    * - 4
      - inl_pct taken on the output step reads four times too small
      - serious
      - inl_pct is the output step's best-fit deviation divided by the gain of 0.25, then by 1.6 V
-     - integrator inl_pct, and its unit test with a known cubic
+     - integrator inl_pct and its unit test with a known cubic (passes)

@@ -67,3 +67,33 @@ When S opens at done, its two parallel transmission gates release channel charge
 proportion to each output's level, and the virtual ground moves by -6 mV at u = -0.8 V and +8 mV at
 u = +0.8 V within a nanosecond of the decision. Part of that stays in int1's state. It is open. A
 single gate (Cs2 is only 0.25 pF) and a half-size dummy on the output side are the fixes in view.
+
+Whole-modulator runs overran their time budget
+----------------------------------------------
+
+The plan budgeted about 3 s of ngspice time a clock for the whole modulator. The first cut holds about
+600 transistors, of which the standard cells in xfer_ctl and quant are about 260, and costs 10 to 20
+s a clock at a 0.25 ns step limit. The 8 MHz mod_dc run at tt took 73 minutes (signoff sim, tt, spd
+= 1, 0.25 ns), and the 2 MHz run is several times longer. The step limit of mod_dc went to 0.5 ns at
+8 MHz and 1 ns at 2 MHz, which was still over 40 minutes at 8 MHz on a loaded machine. CI gives
+mod_dc 15 minutes, so its rows stay open with the figure measured outside CI, and make sim runs the
+same deck without that limit. The fix in view is leaner logic in xfer_ctl and quant (custom gates in
+place of standard cells) and a step limit tied to the transfers.
+
+K1 decides at its reset release at ss_cold
+------------------------------------------
+
+At ss, 1.7 V, -40 C the integrator bench shows K1 deciding 6.7 to 7.3 ns into the transfer, right
+after its reset ends at the close of the preset, while the virtual ground is still far from its
+crossing, and the virtual ground ending about 70 mV from zero. inl_pct reads 31.7% there, and some
+mismatch seeds at tt show the same early decision (int_offset samples of several hundred millivolts).
+It is open and belongs to the corner work: the release of K1's decision stage must not tip the latch
+while the preamplifier is still recovering from the preset.
+
+Transfer margin at ss_hot
+-------------------------
+
+At ss, 1.7 V, 85 C the last transfers of the 8 MHz integrator bench end 47 ns into p2, which leaves
+8.5 ns against the 10 ns the row asks. Mvcn1 is in weak inversion at the crossing, so the current at
+the same overdrive falls as n kT/q grows. It is open: a larger VCM - Vdcsh at 8 MHz, or a bias for Mth
+that rises with temperature, are the remedies in view.

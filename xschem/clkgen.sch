@@ -117,7 +117,7 @@ C {lab_pin.sym} 1980 200 0 1 {name=l64 lab=vss}
 T {series pull-up 4x to rise as fast as it falls} 1840 260 0 0 0.15 0.15 {}
 
 T {delays} 0 480 0 0 0.2 0.2 {}
-T {The delays are poly resistors into gate capacitance and not delay cells. Cell delay alone moves the 2 ns gap by about 2.2x from ss_cold to ff_cold, more than the 1.5 to 3 ns that is allowed. The nfet load loses capacitance as its threshold rises, which partly cancels the slower gates at ss.} 0 420 0 0 0.15 0.15 {}
+T {delays are poly resistors into nfet gate capacitors rather than delay cells, which spread too far between ss_cold and ff_cold for the 1.5 to 3 ns gap. the nfet load loses capacitance as its threshold rises, which offsets part of the slower gates at ss.} 0 420 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 600 0 0 {name=R0 L=6 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 570 0 1 {name=l65 lab=p1e_int}
 C {lab_pin.sym} 0 630 0 1 {name=l66 lab=p1e_rc}
@@ -263,7 +263,7 @@ C {lab_pin.sym} 420 1870 0 1 {name=l162 lab=p2_n}
 C {lab_pin.sym} 380 1900 0 0 {name=l163 lab=p2_int}
 C {lab_pin.sym} 420 1930 0 1 {name=l164 lab=vss}
 C {lab_pin.sym} 420 1900 0 1 {name=l165 lab=vss}
-T {predriver} 440 1940 0 0 0.15 0.15 {}
+T {predriver, also drives pre2 and en2} 440 1940 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 1800 0 0 {name=MP19 L=0.15 W=8 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 1770 0 1 {name=l166 lab=vdd}
 C {lab_pin.sym} 820 1830 0 1 {name=l167 lab=p2}

@@ -39,7 +39,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} -400 150 0 0 {name=R2 L=5.3 model=res_high
 C {lab_pin.sym} -400 120 0 1 {name=l4 lab=ref_hi}
 C {lab_pin.sym} -400 180 0 1 {name=l5 lab=ref_lo}
 C {lab_pin.sym} -420 150 0 0 {name=l6 lab=vss}
-T {2 units, head included} -380 140 0 0 0.15 0.15 {}
+T {2 units, length allows for the head} -380 140 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} -400 300 0 0 {name=R3 L=96.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} -400 270 0 1 {name=l7 lab=ref_lo}
 C {lab_pin.sym} -400 330 0 1 {name=l8 lab=vrefn}
@@ -103,36 +103,43 @@ C {lab_pin.sym} 600 180 0 1 {name=l43 lab=hi_b}
 C {lab_pin.sym} 560 150 0 0 {name=l44 lab=strb}
 C {lab_pin.sym} 600 150 0 1 {name=l45 lab=vdd}
 T {precharge, small} 615 170 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 300 0 0 {name=MH1 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 300 0 0 {name=MH1 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 270 0 1 {name=l46 lab=hi_a}
 C {lab_pin.sym} 80 300 0 0 {name=l47 lab=x2p}
 C {lab_pin.sym} 120 330 0 1 {name=l48 lab=hi_tail}
 C {lab_pin.sym} 120 300 0 1 {name=l49 lab=vss}
-T {input, small for low kickback} 135 320 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 300 0 0 {name=MH2 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {input, lvt for overdrive, small for kickback} 135 320 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 300 0 0 {name=MH2 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 280 270 0 1 {name=l50 lab=hi_a}
 C {lab_pin.sym} 240 300 0 0 {name=l51 lab=ref_lo}
-C {lab_pin.sym} 280 330 0 1 {name=l52 lab=hi_tail}
+C {lab_pin.sym} 280 330 0 1 {name=l52 lab=hi_tail_ref}
 C {lab_pin.sym} 280 300 0 1 {name=l53 lab=vss}
 T {reference, same as input} 295 320 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 300 0 0 {name=MH3 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 300 0 0 {name=MH3 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 440 270 0 1 {name=l54 lab=hi_b}
 C {lab_pin.sym} 400 300 0 0 {name=l55 lab=x2n}
 C {lab_pin.sym} 440 330 0 1 {name=l56 lab=hi_tail}
 C {lab_pin.sym} 440 300 0 1 {name=l57 lab=vss}
-T {input, small for low kickback} 455 320 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 580 300 0 0 {name=MH4 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {input, lvt for overdrive, small for kickback} 455 320 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 580 300 0 0 {name=MH4 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 600 270 0 1 {name=l58 lab=hi_b}
 C {lab_pin.sym} 560 300 0 0 {name=l59 lab=ref_hi}
-C {lab_pin.sym} 600 330 0 1 {name=l60 lab=hi_tail}
+C {lab_pin.sym} 600 330 0 1 {name=l60 lab=hi_tail_ref}
 C {lab_pin.sym} 600 300 0 1 {name=l61 lab=vss}
 T {reference, same as input} 615 320 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 340 450 0 0 {name=MH0 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 360 420 0 1 {name=l62 lab=hi_tail}
-C {lab_pin.sym} 320 450 0 0 {name=l63 lab=strb}
-C {lab_pin.sym} 360 480 0 1 {name=l64 lab=vss}
-C {lab_pin.sym} 360 450 0 1 {name=l65 lab=vss}
-T {tail, sum of both pairs} 375 470 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 450 0 0 {name=MH0 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 420 0 1 {name=l62 lab=hi_tail}
+C {lab_pin.sym} 240 450 0 0 {name=l63 lab=strb}
+C {lab_pin.sym} 280 480 0 1 {name=l64 lab=vss}
+C {lab_pin.sym} 280 450 0 1 {name=l65 lab=vss}
+T {input pair tail} 295 470 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 450 0 0 {name=MH13 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 420 0 1 {name=l179 lab=hi_tail_ref}
+C {lab_pin.sym} 480 450 0 0 {name=l180 lab=strb}
+C {lab_pin.sym} 520 480 0 1 {name=l181 lab=vss}
+C {lab_pin.sym} 520 450 0 1 {name=l182 lab=vss}
+T {reference pair tail, matches mh0} 535 470 0 0 0.15 0.15 {}
+T {each pair has its own tail. with a shared tail, an input common mode away from 0.9 v steals current from the reference pair and shifts the threshold by about 0.2 mv per mv.} 0 530 0 0 0.15 0.15 {}
 
 T {low comparator, trips at x2 = -25 mv} 1000 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 0 0 0 {name=ML9 L=0.15 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -183,36 +190,42 @@ C {lab_pin.sym} 1600 180 0 1 {name=l95 lab=lo_b}
 C {lab_pin.sym} 1560 150 0 0 {name=l96 lab=strb}
 C {lab_pin.sym} 1600 150 0 1 {name=l97 lab=vdd}
 T {precharge, small} 1615 170 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 300 0 0 {name=ML1 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 300 0 0 {name=ML1 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1120 270 0 1 {name=l98 lab=lo_a}
 C {lab_pin.sym} 1080 300 0 0 {name=l99 lab=x2p}
 C {lab_pin.sym} 1120 330 0 1 {name=l100 lab=lo_tail}
 C {lab_pin.sym} 1120 300 0 1 {name=l101 lab=vss}
-T {input, small for low kickback} 1135 320 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 300 0 0 {name=ML2 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {input, lvt for overdrive, small for kickback} 1135 320 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 300 0 0 {name=ML2 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1280 270 0 1 {name=l102 lab=lo_a}
 C {lab_pin.sym} 1240 300 0 0 {name=l103 lab=ref_hi}
-C {lab_pin.sym} 1280 330 0 1 {name=l104 lab=lo_tail}
+C {lab_pin.sym} 1280 330 0 1 {name=l104 lab=lo_tail_ref}
 C {lab_pin.sym} 1280 300 0 1 {name=l105 lab=vss}
 T {reference, same as input} 1295 320 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1420 300 0 0 {name=ML3 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1420 300 0 0 {name=ML3 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1440 270 0 1 {name=l106 lab=lo_b}
 C {lab_pin.sym} 1400 300 0 0 {name=l107 lab=x2n}
 C {lab_pin.sym} 1440 330 0 1 {name=l108 lab=lo_tail}
 C {lab_pin.sym} 1440 300 0 1 {name=l109 lab=vss}
-T {input, small for low kickback} 1455 320 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1580 300 0 0 {name=ML4 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {input, lvt for overdrive, small for kickback} 1455 320 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1580 300 0 0 {name=ML4 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1600 270 0 1 {name=l110 lab=lo_b}
 C {lab_pin.sym} 1560 300 0 0 {name=l111 lab=ref_lo}
-C {lab_pin.sym} 1600 330 0 1 {name=l112 lab=lo_tail}
+C {lab_pin.sym} 1600 330 0 1 {name=l112 lab=lo_tail_ref}
 C {lab_pin.sym} 1600 300 0 1 {name=l113 lab=vss}
 T {reference, same as input} 1615 320 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1340 450 0 0 {name=ML0 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1360 420 0 1 {name=l114 lab=lo_tail}
-C {lab_pin.sym} 1320 450 0 0 {name=l115 lab=strb}
-C {lab_pin.sym} 1360 480 0 1 {name=l116 lab=vss}
-C {lab_pin.sym} 1360 450 0 1 {name=l117 lab=vss}
-T {tail, sum of both pairs} 1375 470 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 450 0 0 {name=ML0 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 420 0 1 {name=l114 lab=lo_tail}
+C {lab_pin.sym} 1240 450 0 0 {name=l115 lab=strb}
+C {lab_pin.sym} 1280 480 0 1 {name=l116 lab=vss}
+C {lab_pin.sym} 1280 450 0 1 {name=l117 lab=vss}
+T {input pair tail} 1295 470 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 450 0 0 {name=ML13 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 420 0 1 {name=l183 lab=lo_tail_ref}
+C {lab_pin.sym} 1480 450 0 0 {name=l184 lab=strb}
+C {lab_pin.sym} 1520 480 0 1 {name=l185 lab=vss}
+C {lab_pin.sym} 1520 450 0 1 {name=l186 lab=vss}
+T {reference pair tail, matches ml0} 1535 470 0 0 0.15 0.15 {}
 
 T {output latches} 1960 -100 0 0 0.2 0.2 {}
 T {each comparator output drives one identical inverter. the latch gates load the two sides unequally and by state, and on the outputs directly that shifts the threshold by tens of mv.} 1960 -180 0 0 0.15 0.15 {}

@@ -24,12 +24,34 @@ NTF = (1 - z^-1)^2. Full scale is 1.6 Vpp differential with VREFP = 1.3 V and VR
 
 ## Results
 
-Every figure below is from the transistor schematic (xschem leaves with the SPICE levels above them)
-at the typical corner (tt, 1.8 V, 27 C), run by `signoff sim signoff/dsm.toml BENCH --corner tt` in
-this checkout. Nothing here is from an extracted layout or from the model, neither of which exists
-yet. The rows of the specification that are not met, or not built, are listed in `signoff/pending`.
+All figures are from the transistor schematic, none from an extracted layout or the model. Runs:
 
-RESULTS_TABLE
+- **A**: `signoff sim signoff/dsm.toml integrator cmfb bias tgate int_offset` on the final netlists,
+  at each row's corners (tt, ss_hot, ss_cold, ff_cold) and with the 30 fixed seeds of the offset row.
+- **B**: `signoff sim signoff/dsm.toml int_offset --corner tt --samples 0`, the nominal circuit.
+- **C**: `signoff sim signoff/dsm.toml mod_dc --corner tt --at spd=1` on the first netlists, with a
+  0.25 ns step limit (73 minutes). Its K1 was the comparator's first version, and every other block
+  is the same as now.
+
+| Figure | Limit | tt, 8 MHz | tt, 2 MHz | Worst corner | Run |
+|---|---|---|---|---|---|
+| Transfer margin (margin_ns) | >= 10 ns (8 MHz), >= 40 ns (2 MHz) | 24.5 ns | 190.6 ns | 8.5 ns at ss_hot, 8 MHz (missed) | A |
+| Transfer nonlinearity (inl_pct, input-referred) | <= 0.1% | 0.160% | 0.156% | 31.7% at ss_cold, 8 MHz (missed) | A |
+| K1 edge to current off and S open (stop_ns) | <= 3 ns | 0.47 ns | 0.48 ns | 0.74 ns at ss_cold, 2 MHz | A |
+| DAC middle-level error (dac_mid_mv, input-referred) | budget 0.5 mV | 17.6 mV | 17.9 mV | not judged | A |
+| Offset, systematic plus 3 sigma (offset_mv) | within +-25 mV | nominal -28.3 mV at 2 MHz and VCM | | 30 seeds: 670 mV (3 sigma), four seeds over 280 mV at 2 MHz; sigma 12 mV at 8 MHz (missed) | B, A |
+| CMFB settling from 0.2 V (settle_cycles) | <= 16 clocks | 10 | | 11 at ss_cold | A |
+| Output common mode (cm_error_mv, stretch) | <= 30 mV | 4.4 mV | | 14.0 mV at ff_cold | A |
+| Bias start-up (start_us) | <= 5 us | 0.045 us | | 0.23 us at ss_cold | A |
+| Switch on-resistance, 0.5 to 1.3 V (ron_max_kohm) | <= 6 kohm | 2.38 kohm | | 5.78 kohm at ss_cold | A |
+| DC error, 128 clocks at -0.5, 0, +0.5 FS (error_pct) | <= 2% FS | 0.39% | not finished | not run | C |
+| DC offset (offset_mv of mod_dc) | | -12.5 mV | | | C |
+| Power from VDD and references (power_mw) | <= 1.5 mW, <= 1.0 mW | 0.94 mW | not finished | | C |
+| Sine, -5 dBFS, 1024 clocks (make sine) | | not finished yet | not run | | |
+
+The modulator converts on transistors. Run C gives bitstream means of -0.508, -0.016 and +0.492 for
+inputs of -0.4, 0 and +0.4 V. Every `mod_dc` row is open in CI because a run takes 40 minutes or more
+(see Bench cost), and `signoff/pending` lists each open row with its best figure.
 
 ## Commands
 
@@ -50,7 +72,20 @@ NumPy, pytest and Matplotlib (installed by `.ci/run`).
 
 ## Bench cost
 
-BENCH_TABLE
+The wall times below were taken on 8 cores shared by 8 to 11 ngspice runs at once, so a run alone
+is faster. One ngspice run uses one thread.
+
+| Bench | Clocks | Step limit | Timepoints a clock | Wall time at tt |
+|---|---|---|---|---|
+| integrator, 8 MHz | 60 | 0.1 ns | 1270 | 12 minutes (run A) |
+| integrator, 2 MHz | 60 | 0.2 ns | 2530 | 24 minutes (run A) |
+| int_offset, both modes, one seed | 12 + 12 | 0.25 and 0.5 ns | 560 and 1070 | 2.5 minutes (run A) |
+| cmfb (two int1 copies) | 40 | 0.25 ns | 530 | 12 minutes (run A) |
+| mod_dc, 8 MHz | 410 | 0.25 ns | 545 | 73 minutes (run C) |
+| mod_dc, 2 MHz | 410 | 0.5 ns | not measured | over 2 hours, not finished |
+
+CI therefore gives `mod_dc` 15 minutes and leaves its rows open. `make sim` runs the same deck as
+`mod_dc_long` without that limit.
 
 ## Layout of the repository
 
