@@ -34,6 +34,14 @@ def bitstream(time, waves, vdd, period):
     return decode(qh, ql), inputs
 
 
+def read_bitstream(path, vdd):
+    """v and the input of every clock from a record of the whole modulator, with the clock period."""
+    time, waves = read_record(path, COLUMNS)
+    period = clock_period(time, waves["clk"], vdd)
+    codes, inputs = bitstream(time, waves, vdd, period)
+    return codes, inputs, period
+
+
 def dc_figures(codes, inputs, levels=3):
     """Mean of v over the measured clocks of each level, and the error against the input with the middle level's mean removed."""
     length = SETTLING + MEASURED
@@ -59,9 +67,7 @@ def dc_figures(codes, inputs, levels=3):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    time, waves = read_record(folder / "mod_dc.txt", COLUMNS)
-    period = clock_period(time, waves["clk"], vdd)
-    codes, inputs = bitstream(time, waves, vdd, period)
+    codes, inputs, _ = read_bitstream(folder / "mod_dc.txt", vdd)
     for name, value in dc_figures(codes, inputs).items():
         print(f"{name} = {value:.6g}")
 

@@ -6,8 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from integrator import clock_period, read_record
-from mod_dc import COLUMNS, REFERENCE, RESET_CLOCKS, bitstream
+from mod_dc import REFERENCE, RESET_CLOCKS, read_bitstream
 
 SETTLE = 16
 POINTS = 1024
@@ -64,9 +63,7 @@ def plot(spectrum, path, title):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    time, waves = read_record(folder / "sine.txt", COLUMNS)
-    period = clock_period(time, waves["clk"], vdd)
-    codes, _ = bitstream(time, waves, vdd, period)
+    codes, _, period = read_bitstream(folder / "sine.txt", vdd)
     first = RESET_CLOCKS + SETTLE
     record = codes[first:first + POINTS]
     if len(record) != POINTS:

@@ -55,3 +55,30 @@ def test_tone_outside_the_band_fails():
 def test_truncated_record_fails():
     with pytest.raises(ValueError):
         sine.in_band_sndr(np.zeros(300), 3)
+
+
+def test_sine_post_reads_a_record_and_prints_the_amplitude(tmp_path, monkeypatch, capsys):
+    period, vdd = 125e-9, 1.8
+    clocks = 2 + sine.SETTLE + sine.POINTS + 2
+    step = period / 40
+    time = np.arange(0, clocks * period, step)
+    clock = np.floor(time / period).astype(int)
+    index = np.arange(clocks) - (2 + sine.SETTLE)
+    wanted = 0.56 * np.sin(2 * np.pi * sine.CYCLES * index / sine.POINTS)
+    # a first-order loop turns the wanted level into a three-level code with the same mean
+    error, codes = 0.0, []
+    for level in wanted:
+        code = int(np.clip(np.round(level + error), -1, 1))
+        error += level - code
+        codes.append(code)
+    value = np.array(codes)[clock]
+    waves = [np.where(time % period < period / 2, vdd, 0.0), np.where(value == 1, vdd, 0.0),
+             np.where(value >= 0, vdd, 0.0), np.full_like(time, 0.9), np.full_like(time, 0.9)]
+    table = np.column_stack([column for wave in waves for column in (time, wave)])
+    np.savetxt(tmp_path / "sine.txt", table)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(vdd))
+    sine.main()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert float(printed["amplitude_v"]) == pytest.approx(0.56 * 0.8, rel=0.02)
+    assert (tmp_path / "sine_8m.png").is_file()
