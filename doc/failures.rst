@@ -1,13 +1,17 @@
 Design failures
 ===============
 
-Each note gives what failed, why, and what changed. They are in the order met.
+Each note gives what failed, why, and what changed. They are in the order met. The first three were
+met in an exploration deck kept outside the project, which drove int1 from ideal phase sources and
+used behavioural stand-ins for K1 and xfer_ctl before their transistor versions existed. The fourth
+used the same deck with the transistor K1 and xfer_ctl. The rest come from the project's benches run
+by signoff sim.
 
 Transfer ran into the phase end
 -------------------------------
 
 With Mvcn1 at W = 10 um and 60 mV of VCM - Vdcsh, int1's transfers did not cross before p2 ended
-(an integrator run at tt with a 0.2 V input). The level-shifter passes only about 85% of a Vinx change
+(the exploration deck at tt with a 0.2 V input). The level-shifter passes only about 85% of a Vinx change
 to the gates, because C1 and C2 share charge with the gate capacitance, so the crossing current was
 1.2 uA and the weak-inversion tail of the ramp took about 50 ns. Mvcn1 and Mvcn2 went to W = 20 um, the
 mirror to W = 30 um, and x to 1.42 at 8 MHz (70 mV of VCM - Vdcsh), which brings the crossing current

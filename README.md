@@ -29,9 +29,12 @@ All figures are from the transistor schematic, none from an extracted layout or 
 - **A**: `signoff sim signoff/dsm.toml integrator cmfb bias tgate int_offset` on the final netlists,
   at each row's corners (tt, ss_hot, ss_cold, ff_cold) and with the 30 fixed seeds of the offset row.
 - **B**: `signoff sim signoff/dsm.toml int_offset --corner tt --samples 0`, the nominal circuit.
-- **C**: `signoff sim signoff/dsm.toml mod_dc --corner tt --at spd=1` on the first netlists, with a
-  0.25 ns step limit (73 minutes). Its K1 was the comparator's first version, and every other block
-  is the same as now.
+- **C**: `signoff sim signoff/dsm.toml mod_dc --corner tt --at spd=0,1` on the first netlists, with
+  a 0.25 ns step limit at 8 MHz. Its K1 was the comparator's first version, and every other block is
+  the same as now. The 8 MHz transient took 73 minutes. Its record was then read by
+  `benches/mod_dc.py` by hand, and the power was worked out from the four average currents in its log,
+  because the deck's power line of that day failed and made ngspice start the transient again. The
+  2 MHz run was stopped unfinished.
 
 | Figure | Limit | tt, 8 MHz | tt, 2 MHz | Worst corner | Run |
 |---|---|---|---|---|---|
@@ -52,6 +55,11 @@ All figures are from the transistor schematic, none from an extracted layout or 
 The modulator converts on transistors. Run C gives bitstream means of -0.508, -0.016 and +0.492 for
 inputs of -0.4, 0 and +0.4 V. Every `mod_dc` row is open in CI because a run takes 40 minutes or more
 (see Bench cost), and `signoff/pending` lists each open row with its best figure.
+
+`.ci/run` on a clean clone of this checkout, with HOME unset, ended with `SIGNOFF OPEN` after 57
+minutes. Six of the 23 spec items pass: transfer_margin_2m, transfer_stop, cmfb_settle, bias_startup,
+tgate_ron and tgate_leak. Every other item is on the pending list. Its figures at the four corners are
+those of run A.
 
 ## Commands
 
