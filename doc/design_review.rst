@@ -170,7 +170,7 @@ Second review
      - The whole modulator never converts a sine or runs with mismatch on transistors
      - serious
      - make sine runs a -5 dBFS sine over 1024 clocks in both modes
-     - make sine at 8 MHz (README); 2 MHz and the mismatch runs of the whole modulator not run yet
+     - make sine (not finished yet); the mismatch runs of the whole modulator not built yet
    * - 3
      - Offset checked in one mode at one common mode can pass while another reaches 34 mV
      - serious

@@ -50,7 +50,7 @@ All figures are from the transistor schematic, none from an extracted layout or 
 | DC error, 128 clocks at -0.5, 0, +0.5 FS (error_pct) | <= 2% FS | 0.39% | not finished | not run | C |
 | DC offset (offset_mv of mod_dc) | | -12.5 mV | | | C |
 | Power from VDD and references (power_mw) | <= 1.5 mW, <= 1.0 mW | 0.94 mW | not finished | | C |
-| Sine, -5 dBFS, 1024 clocks (make sine) | | not finished yet | not run | | |
+| Sine, -5 dBFS, 1024 clocks (make sine) | | not finished: 93 CPU minutes into about 1100 clocks | not run | | |
 
 The modulator converts on transistors. Run C gives bitstream means of -0.508, -0.016 and +0.492 for
 inputs of -0.4, 0 and +0.4 V. Every `mod_dc` row is open in CI because a run takes 40 minutes or more
