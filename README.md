@@ -30,8 +30,9 @@ All figures are from the transistor schematic, none from an extracted layout or 
   at each row's corners (tt, ss_hot, ss_cold, ff_cold) and with the 30 fixed seeds of the offset row.
 - **B**: `signoff sim signoff/dsm.toml int_offset --corner tt --samples 0`, the nominal circuit.
 - **C**: `signoff sim signoff/dsm.toml mod_dc --corner tt --at spd=0,1` on the first netlists, with
-  a 0.25 ns step limit at 8 MHz. Its K1 was the comparator's first version, and every other block is
-  the same as now. The 8 MHz transient took 73 minutes. Its record was then read by
+  a 0.25 ns step limit at 8 MHz. Its K1 and its quantizer were their first versions (the quantizer's
+  comparators then had standard-threshold input pairs on one shared tail, where they now have lvt
+  pairs and a separate tail for the reference pair), and every other block is the same as now. The 8 MHz transient took 73 minutes. Its record was then read by
   `benches/mod_dc.py` by hand, and the power was worked out from the four average currents in its log,
   because the deck's power line of that day failed and made ngspice start the transient again. The
   2 MHz run was stopped unfinished.
