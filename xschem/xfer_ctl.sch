@@ -18,49 +18,190 @@ C {opin.sym} -300 500 0 0 {name=p11 lab=leb}
 C {iopin.sym} -400 550 0 0 {name=p12 lab=vdd}
 C {iopin.sym} -400 600 0 0 {name=p13 lab=vss}
 
-C {sky130_stdcells/inv_1.sym} 0 0 0 0 {name=x1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} -40 0 0 0 {name=l1 lab=pre}
-C {lab_pin.sym} 40 0 0 1 {name=l2 lab=reset_n}
-T {pre is active high, the reset is not} -60 40 0 0 0.2 0.2 {}
+T {done latch, set by k1 and cleared by the preset} 0 -150 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=pre}
+C {lab_pin.sym} 20 30 0 1 {name=l3 lab=dn1}
+C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
+T {series pair, 2x} -60 60 0 0 0.2 0.2 {}
 
-C {sky130_stdcells/dfrtp_1.sym} 300 0 0 0 {name=x2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 210 -20 0 0 {name=l3 lab=k1}
-C {lab_pin.sym} 210 0 0 0 {name=l4 lab=vdd}
-C {lab_pin.sym} 210 20 0 0 {name=l5 lab=reset_n}
-C {lab_pin.sym} 390 -20 0 1 {name=l6 lab=done}
-T {set by the crossing, cleared by the preset} 220 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 150 0 0 {name=M2 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 120 0 1 {name=l5 lab=dn1}
+C {lab_pin.sym} -20 150 0 0 {name=l6 lab=hold}
+C {lab_pin.sym} 20 180 0 1 {name=l7 lab=done}
+C {lab_pin.sym} 20 150 0 1 {name=l8 lab=vdd}
+T {matches M1} -60 210 0 0 0.2 0.2 {}
 
-T {le/leb open first, ce/ceb are derived from leb} 600 -100 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 350 0 0 {name=M3 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 320 0 1 {name=l9 lab=done}
+C {lab_pin.sym} -20 350 0 0 {name=l10 lab=pre}
+C {lab_pin.sym} 20 380 0 1 {name=l11 lab=vss}
+C {lab_pin.sym} 20 350 0 1 {name=l12 lab=vss}
+T {minimum, the preset clears} -60 410 0 0 0.2 0.2 {}
 
-C {sky130_stdcells/nor2b_1.sym} 700 0 0 0 {name=x3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 640 -20 0 0 {name=l7 lab=done}
-C {lab_pin.sym} 640 20 0 0 {name=l8 lab=ph}
-C {lab_pin.sym} 760 0 0 1 {name=l9 lab=le}
-T {x1 drive, 20 fF load} 640 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 350 0 0 {name=M4 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 320 0 1 {name=l13 lab=done}
+C {lab_pin.sym} 280 350 0 0 {name=l14 lab=hold}
+C {lab_pin.sym} 320 380 0 1 {name=l15 lab=vss}
+C {lab_pin.sym} 320 350 0 1 {name=l16 lab=vss}
+T {minimum} 240 410 0 0 0.2 0.2 {}
 
-C {sky130_stdcells/inv_2.sym} 1000 0 0 0 {name=x4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 960 0 0 0 {name=l10 lab=le}
-C {lab_pin.sym} 1040 0 0 1 {name=l11 lab=leb}
-T {x2, leb must rise before ce falls} 960 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=M5 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 -30 0 1 {name=l17 lab=vdd}
+C {lab_pin.sym} 280 0 0 0 {name=l18 lab=k1}
+C {lab_pin.sym} 320 30 0 1 {name=l19 lab=hn1}
+C {lab_pin.sym} 320 0 0 1 {name=l20 lab=vdd}
+T {series pair, 2x} 240 60 0 0 0.2 0.2 {}
 
-C {sky130_stdcells/nor2b_1.sym} 700 250 0 0 {name=x5 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 640 230 0 0 {name=l12 lab=done}
-C {lab_pin.sym} 640 270 0 0 {name=l13 lab=ph}
-C {lab_pin.sym} 760 250 0 1 {name=l14 lab=se}
-T {x1 drive, 40 fF load} 640 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 150 0 0 {name=M6 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 120 0 1 {name=l21 lab=hn1}
+C {lab_pin.sym} 280 150 0 0 {name=l22 lab=done}
+C {lab_pin.sym} 320 180 0 1 {name=l23 lab=hold}
+C {lab_pin.sym} 320 150 0 1 {name=l24 lab=vdd}
+T {matches M5} 240 210 0 0 0.2 0.2 {}
 
-C {sky130_stdcells/inv_2.sym} 1000 250 0 0 {name=x6 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 960 250 0 0 {name=l15 lab=se}
-C {lab_pin.sym} 1040 250 0 1 {name=l16 lab=seb}
-T {x2 drive, 40 fF load} 960 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 350 0 0 {name=M7 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 320 0 1 {name=l25 lab=hold}
+C {lab_pin.sym} 580 350 0 0 {name=l26 lab=k1}
+C {lab_pin.sym} 620 380 0 1 {name=l27 lab=vss}
+C {lab_pin.sym} 620 350 0 1 {name=l28 lab=vss}
+T {minimum, one load on k1} 540 410 0 0 0.2 0.2 {}
 
-C {sky130_stdcells/nor2b_2.sym} 1300 0 0 0 {name=x7 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1240 -20 0 0 {name=l17 lab=leb}
-C {lab_pin.sym} 1240 20 0 0 {name=l18 lab=en}
-C {lab_pin.sym} 1360 0 0 1 {name=l19 lab=ce}
-T {x2 drive, 60 fF load} 1240 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 350 0 0 {name=M8 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 320 0 1 {name=l29 lab=hold}
+C {lab_pin.sym} 880 350 0 0 {name=l30 lab=done}
+C {lab_pin.sym} 920 380 0 1 {name=l31 lab=vss}
+C {lab_pin.sym} 920 350 0 1 {name=l32 lab=vss}
+T {minimum} 840 410 0 0 0.2 0.2 {}
 
-C {sky130_stdcells/inv_2.sym} 1600 0 0 0 {name=x8 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1560 0 0 0 {name=l20 lab=ce}
-C {lab_pin.sym} 1640 0 0 1 {name=l21 lab=ceb}
-T {x2 drive, 60 fF load} 1560 40 0 0 0.2 0.2 {}
+T {hold falls with k1 itself, so le, se and ce turn off without waiting for done} 0 450 0 0 0.2 0.2 {}
+T {level-shifter switch, opens first} 1200 -150 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M9 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 1 {name=l33 lab=vdd}
+C {lab_pin.sym} 1180 0 0 0 {name=l34 lab=ph}
+C {lab_pin.sym} 1220 30 0 1 {name=l35 lab=leb}
+C {lab_pin.sym} 1220 0 0 1 {name=l36 lab=vdd}
+T {drives two pfet gates, 25 fF} 1140 60 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=M10 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 -30 0 1 {name=l37 lab=vdd}
+C {lab_pin.sym} 1480 0 0 0 {name=l38 lab=hold}
+C {lab_pin.sym} 1520 30 0 1 {name=l39 lab=leb}
+C {lab_pin.sym} 1520 0 0 1 {name=l40 lab=vdd}
+T {matches M9} 1440 60 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1200 350 0 0 {name=M11 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 320 0 1 {name=l41 lab=leb}
+C {lab_pin.sym} 1180 350 0 0 {name=l42 lab=ph}
+C {lab_pin.sym} 1220 380 0 1 {name=l43 lab=ln1}
+C {lab_pin.sym} 1220 350 0 1 {name=l44 lab=vss}
+T {series pair} 1140 410 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1200 500 0 0 {name=M12 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 470 0 1 {name=l45 lab=ln1}
+C {lab_pin.sym} 1180 500 0 0 {name=l46 lab=hold}
+C {lab_pin.sym} 1220 530 0 1 {name=l47 lab=vss}
+C {lab_pin.sym} 1220 500 0 1 {name=l48 lab=vss}
+T {matches M11} 1140 560 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=M13 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 -30 0 1 {name=l49 lab=vdd}
+C {lab_pin.sym} 1780 0 0 0 {name=l50 lab=leb}
+C {lab_pin.sym} 1820 30 0 1 {name=l51 lab=le}
+C {lab_pin.sym} 1820 0 0 1 {name=l52 lab=vdd}
+T {two nfet gates and ceb's input} 1740 60 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1800 350 0 0 {name=M14 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 320 0 1 {name=l53 lab=le}
+C {lab_pin.sym} 1780 350 0 0 {name=l54 lab=leb}
+C {lab_pin.sym} 1820 380 0 1 {name=l55 lab=vss}
+C {lab_pin.sym} 1820 350 0 1 {name=l56 lab=vss}
+T {half of M13} 1740 410 0 0 0.2 0.2 {}
+
+T {switch s to the next stage} 2100 -150 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 0 0 0 {name=M15 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 -30 0 1 {name=l57 lab=vdd}
+C {lab_pin.sym} 2080 0 0 0 {name=l58 lab=ph}
+C {lab_pin.sym} 2120 30 0 1 {name=l59 lab=seb}
+C {lab_pin.sym} 2120 0 0 1 {name=l60 lab=vdd}
+T {drives the s pfet gates, 45 fF} 2040 60 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 2400 0 0 0 {name=M16 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 -30 0 1 {name=l61 lab=vdd}
+C {lab_pin.sym} 2380 0 0 0 {name=l62 lab=hold}
+C {lab_pin.sym} 2420 30 0 1 {name=l63 lab=seb}
+C {lab_pin.sym} 2420 0 0 1 {name=l64 lab=vdd}
+T {matches M15} 2340 60 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 2100 350 0 0 {name=M17 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 320 0 1 {name=l65 lab=seb}
+C {lab_pin.sym} 2080 350 0 0 {name=l66 lab=ph}
+C {lab_pin.sym} 2120 380 0 1 {name=l67 lab=sn1}
+C {lab_pin.sym} 2120 350 0 1 {name=l68 lab=vss}
+T {series pair, 2x for the 45 fF fall} 2040 410 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 2100 500 0 0 {name=M18 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 470 0 1 {name=l69 lab=sn1}
+C {lab_pin.sym} 2080 500 0 0 {name=l70 lab=hold}
+C {lab_pin.sym} 2120 530 0 1 {name=l71 lab=vss}
+C {lab_pin.sym} 2120 500 0 1 {name=l72 lab=vss}
+T {matches M17} 2040 560 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 2700 0 0 0 {name=M19 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2720 -30 0 1 {name=l73 lab=vdd}
+C {lab_pin.sym} 2680 0 0 0 {name=l74 lab=seb}
+C {lab_pin.sym} 2720 30 0 1 {name=l75 lab=se}
+C {lab_pin.sym} 2720 0 0 1 {name=l76 lab=vdd}
+T {the s nfet gates, 10 fF} 2640 60 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 2700 350 0 0 {name=M20 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2720 320 0 1 {name=l77 lab=se}
+C {lab_pin.sym} 2680 350 0 0 {name=l78 lab=seb}
+C {lab_pin.sym} 2720 380 0 1 {name=l79 lab=vss}
+C {lab_pin.sym} 2720 350 0 1 {name=l80 lab=vss}
+T {half of M19} 2640 410 0 0 0.2 0.2 {}
+
+T {charging current, off after le has fallen} 3000 -150 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 0 0 0 {name=M21 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 -30 0 1 {name=l81 lab=vdd}
+C {lab_pin.sym} 2980 0 0 0 {name=l82 lab=le}
+C {lab_pin.sym} 3020 30 0 1 {name=l83 lab=ceb}
+C {lab_pin.sym} 3020 0 0 1 {name=l84 lab=vdd}
+T {drives the charging switch pfets, 10 fF} 2940 60 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 3300 0 0 0 {name=M22 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3320 -30 0 1 {name=l85 lab=vdd}
+C {lab_pin.sym} 3280 0 0 0 {name=l86 lab=en}
+C {lab_pin.sym} 3320 30 0 1 {name=l87 lab=ceb}
+C {lab_pin.sym} 3320 0 0 1 {name=l88 lab=vdd}
+T {matches M21} 3240 60 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 3000 350 0 0 {name=M23 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 320 0 1 {name=l89 lab=ceb}
+C {lab_pin.sym} 2980 350 0 0 {name=l90 lab=le}
+C {lab_pin.sym} 3020 380 0 1 {name=l91 lab=cn1}
+C {lab_pin.sym} 3020 350 0 1 {name=l92 lab=vss}
+T {series pair} 2940 410 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 3000 500 0 0 {name=M24 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 470 0 1 {name=l93 lab=cn1}
+C {lab_pin.sym} 2980 500 0 0 {name=l94 lab=en}
+C {lab_pin.sym} 3020 530 0 1 {name=l95 lab=vss}
+C {lab_pin.sym} 3020 500 0 1 {name=l96 lab=vss}
+T {matches M23} 2940 560 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 3600 0 0 0 {name=M25 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3620 -30 0 1 {name=l97 lab=vdd}
+C {lab_pin.sym} 3580 0 0 0 {name=l98 lab=ceb}
+C {lab_pin.sym} 3620 30 0 1 {name=l99 lab=ce}
+C {lab_pin.sym} 3620 0 0 1 {name=l100 lab=vdd}
+T {the charging switch nfets, 5 fF} 3540 60 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 3600 350 0 0 {name=M26 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3620 320 0 1 {name=l101 lab=ce}
+C {lab_pin.sym} 3580 350 0 0 {name=l102 lab=ceb}
+C {lab_pin.sym} 3620 380 0 1 {name=l103 lab=vss}
+C {lab_pin.sym} 3620 350 0 1 {name=l104 lab=vss}
+T {half of M25} 3540 410 0 0 0.2 0.2 {}
+

@@ -85,14 +85,14 @@ C {lab_pin.sym} 1180 0 0 0 {name=l39 lab=latch2}
 C {lab_pin.sym} 1220 0 0 1 {name=l40 lab=vdd}
 T {matches M8} 1140 60 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 0 0 0 {name=M10 L=0.35 W=1.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 0 0 0 {name=M10 L=0.35 W=2.3 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 1 {name=l41 lab=vdd}
 C {lab_pin.sym} 1520 30 0 1 {name=l42 lab=latch1}
 C {lab_pin.sym} 1480 0 0 0 {name=l43 lab=latch2}
 C {lab_pin.sym} 1520 0 0 1 {name=l44 lab=vdd}
-T {3/4 of diode, gain without hysteresis} 1440 60 0 0 0.2 0.2 {}
+T {1.15x the diode, so the stage regenerates with under 1 mv of hysteresis} 1440 60 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 0 0 0 {name=M11 L=0.35 W=1.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 0 0 0 {name=M11 L=0.35 W=2.3 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 1 {name=l45 lab=vdd}
 C {lab_pin.sym} 1820 30 0 1 {name=l46 lab=latch2}
 C {lab_pin.sym} 1780 0 0 0 {name=l47 lab=latch1}
@@ -106,28 +106,28 @@ C {lab_pin.sym} 1520 530 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 1520 500 0 1 {name=l52 lab=vss}
 T {reset, outpulls M7 at full overload} 1440 560 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 0 0 0 {name=M13 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 0 0 0 {name=M13 L=0.35 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2120 -30 0 1 {name=l53 lab=vdd}
 C {lab_pin.sym} 2120 30 0 1 {name=l54 lab=mirror}
 C {lab_pin.sym} 2080 0 0 0 {name=l55 lab=latch1}
 C {lab_pin.sym} 2120 0 0 1 {name=l56 lab=vdd}
-T {half of latch diode} 2040 60 0 0 0.2 0.2 {}
+T {as wide as the latch diode, for a fast buf edge} 2040 60 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 0 0 0 {name=M14 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 0 0 0 {name=M14 L=0.35 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2420 -30 0 1 {name=l57 lab=vdd}
 C {lab_pin.sym} 2420 30 0 1 {name=l58 lab=buf}
 C {lab_pin.sym} 2380 0 0 0 {name=l59 lab=latch2}
 C {lab_pin.sym} 2420 0 0 1 {name=l60 lab=vdd}
 T {matches M13} 2340 60 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 2100 500 0 0 {name=M15 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 500 0 0 {name=M15 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 470 0 1 {name=l61 lab=mirror}
 C {lab_pin.sym} 2080 500 0 0 {name=l62 lab=mirror}
 C {lab_pin.sym} 2120 530 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 2120 500 0 1 {name=l64 lab=vss}
 T {mirror load} 2040 560 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 2400 500 0 0 {name=M16 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 500 0 0 {name=M16 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 470 0 1 {name=l65 lab=buf}
 C {lab_pin.sym} 2380 500 0 0 {name=l66 lab=mirror}
 C {lab_pin.sym} 2420 530 0 1 {name=l67 lab=vss}
@@ -161,3 +161,10 @@ C {lab_pin.sym} 2980 500 0 0 {name=l82 lab=drive}
 C {lab_pin.sym} 3020 530 0 1 {name=l83 lab=vss}
 C {lab_pin.sym} 3020 500 0 1 {name=l84 lab=vss}
 T {output inverter} 2940 560 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 3300 0 0 0 {name=M21 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3320 -30 0 1 {name=l85 lab=vdd}
+C {lab_pin.sym} 3320 30 0 1 {name=l86 lab=latch1}
+C {lab_pin.sym} 3280 0 0 0 {name=l87 lab=drive}
+C {lab_pin.sym} 3320 0 0 1 {name=l88 lab=vdd}
+T {hold: once out is high it pulls latch1 to vdd, so k1 stays high until the preset however the virtual ground moves. M12 overpowers it in the reset.} 3240 60 0 0 0.2 0.2 {}
