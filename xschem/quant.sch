@@ -229,116 +229,450 @@ T {reference pair tail, matches ml0} 1535 470 0 0 0.15 0.15 {}
 
 T {output latches} 1960 -100 0 0 0.2 0.2 {}
 T {each comparator output drives one identical inverter. the latch gates load the two sides unequally and by state, and on the outputs directly that shifts the threshold by tens of mv.} 1960 -180 0 0 0.15 0.15 {}
-C {sky130_stdcells/inv_1.sym} 2000 0 0 0 {name=xis1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 1960 0 0 0 {name=l118 lab=hi_outp}
-C {lab_pin.sym} 2040 0 0 1 {name=l119 lab=hi_set}
-T {equal load on both outputs} 1970 20 0 0 0.15 0.15 {}
-C {sky130_stdcells/inv_1.sym} 2000 100 0 0 {name=xic1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 1960 100 0 0 {name=l120 lab=hi_outn}
-C {lab_pin.sym} 2040 100 0 1 {name=l121 lab=hi_clr}
-T {equal load on both outputs} 1970 120 0 0 0.15 0.15 {}
-C {sky130_stdcells/inv_1.sym} 2000 300 0 0 {name=xis2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 1960 300 0 0 {name=l122 lab=lo_outp}
-C {lab_pin.sym} 2040 300 0 1 {name=l123 lab=lo_set}
-T {equal load on both outputs} 1970 320 0 0 0.15 0.15 {}
-C {sky130_stdcells/inv_1.sym} 2000 400 0 0 {name=xic2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 1960 400 0 0 {name=l124 lab=lo_outn}
-C {lab_pin.sym} 2040 400 0 1 {name=l125 lab=lo_clr}
-T {equal load on both outputs} 1970 420 0 0 0.15 0.15 {}
-C {sky130_stdcells/nor3b_1.sym} 2300 0 0 0 {name=xqh VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 2240 -40 0 0 {name=l126 lab=hi_clr}
-C {lab_pin.sym} 2240 0 0 0 {name=l127 lab=qhb}
-C {lab_pin.sym} 2240 40 0 0 {name=l128 lab=rst_n}
-C {lab_pin.sym} 2360 0 0 1 {name=l129 lab=qh}
-T {reset forces qh low, minimum drive} 2270 50 0 0 0.15 0.15 {}
-C {sky130_stdcells/nor2_1.sym} 2300 150 0 0 {name=xqhb VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 2240 130 0 0 {name=l130 lab=hi_set}
-C {lab_pin.sym} 2240 170 0 0 {name=l131 lab=qh}
-C {lab_pin.sym} 2360 150 0 1 {name=l132 lab=qhb}
-T {latch feedback, minimum drive} 2270 180 0 0 0.15 0.15 {}
-C {sky130_stdcells/o21ai_0.sym} 2300 300 0 0 {name=xql VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 2220 260 0 0 {name=l133 lab=lo_clr}
-C {lab_pin.sym} 2220 300 0 0 {name=l134 lab=qlb}
-C {lab_pin.sym} 2220 340 0 0 {name=l135 lab=rst_n}
-C {lab_pin.sym} 2380 300 0 1 {name=l136 lab=ql}
-T {reset forces ql high, minimum drive} 2270 350 0 0 0.15 0.15 {}
-C {sky130_stdcells/nor2_1.sym} 2300 450 0 0 {name=xqlb VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 2240 430 0 0 {name=l137 lab=lo_set}
-C {lab_pin.sym} 2240 470 0 0 {name=l138 lab=ql}
-C {lab_pin.sym} 2360 450 0 1 {name=l139 lab=qlb}
-T {latch feedback, minimum drive} 2270 480 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=MU1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 -30 0 1 {name=l187 lab=vdd}
+C {lab_pin.sym} 1980 0 0 0 {name=l188 lab=hi_outp}
+C {lab_pin.sym} 2020 30 0 1 {name=l189 lab=hi_set}
+C {lab_pin.sym} 2020 0 0 1 {name=l190 lab=vdd}
+T {same on all four outputs, sets the comparator load} 2035 20 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 150 0 0 {name=MU2 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 120 0 1 {name=l191 lab=hi_set}
+C {lab_pin.sym} 1980 150 0 0 {name=l192 lab=hi_outp}
+C {lab_pin.sym} 2020 180 0 1 {name=l193 lab=vss}
+C {lab_pin.sym} 2020 150 0 1 {name=l194 lab=vss}
+T {same on all four outputs, sets the comparator load} 2035 170 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2160 0 0 0 {name=MU3 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2180 -30 0 1 {name=l195 lab=vdd}
+C {lab_pin.sym} 2140 0 0 0 {name=l196 lab=hi_outn}
+C {lab_pin.sym} 2180 30 0 1 {name=l197 lab=hi_clr}
+C {lab_pin.sym} 2180 0 0 1 {name=l198 lab=vdd}
+T {same on all four outputs, sets the comparator load} 2195 20 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2160 150 0 0 {name=MU4 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2180 120 0 1 {name=l199 lab=hi_clr}
+C {lab_pin.sym} 2140 150 0 0 {name=l200 lab=hi_outn}
+C {lab_pin.sym} 2180 180 0 1 {name=l201 lab=vss}
+C {lab_pin.sym} 2180 150 0 1 {name=l202 lab=vss}
+T {same on all four outputs, sets the comparator load} 2195 170 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2320 0 0 0 {name=MU5 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2340 -30 0 1 {name=l203 lab=vdd}
+C {lab_pin.sym} 2300 0 0 0 {name=l204 lab=lo_outp}
+C {lab_pin.sym} 2340 30 0 1 {name=l205 lab=lo_set}
+C {lab_pin.sym} 2340 0 0 1 {name=l206 lab=vdd}
+T {same on all four outputs, sets the comparator load} 2355 20 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2320 150 0 0 {name=MU6 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2340 120 0 1 {name=l207 lab=lo_set}
+C {lab_pin.sym} 2300 150 0 0 {name=l208 lab=lo_outp}
+C {lab_pin.sym} 2340 180 0 1 {name=l209 lab=vss}
+C {lab_pin.sym} 2340 150 0 1 {name=l210 lab=vss}
+T {same on all four outputs, sets the comparator load} 2355 170 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2480 0 0 0 {name=MU7 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2500 -30 0 1 {name=l211 lab=vdd}
+C {lab_pin.sym} 2460 0 0 0 {name=l212 lab=lo_outn}
+C {lab_pin.sym} 2500 30 0 1 {name=l213 lab=lo_clr}
+C {lab_pin.sym} 2500 0 0 1 {name=l214 lab=vdd}
+T {same on all four outputs, sets the comparator load} 2515 20 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2480 150 0 0 {name=MU8 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2500 120 0 1 {name=l215 lab=lo_clr}
+C {lab_pin.sym} 2460 150 0 0 {name=l216 lab=lo_outn}
+C {lab_pin.sym} 2500 180 0 1 {name=l217 lab=vss}
+C {lab_pin.sym} 2500 150 0 1 {name=l218 lab=vss}
+T {same on all four outputs, sets the comparator load} 2515 170 0 0 0.15 0.15 {}
 
-T {dac decode, code 10 reads as zero} 2640 -100 0 0 0.2 0.2 {}
-C {sky130_stdcells/and2_1.sym} 2700 0 0 0 {name=xcp VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 2640 -20 0 0 {name=l140 lab=qh}
-C {lab_pin.sym} 2640 20 0 0 {name=l141 lab=ql}
-C {lab_pin.sym} 2760 0 0 1 {name=l142 lab=code_p}
-T {v = +1, three gate loads} 2670 30 0 0 0.15 0.15 {}
-C {sky130_stdcells/nor2_1.sym} 2700 150 0 0 {name=xcm VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 2640 130 0 0 {name=l143 lab=qh}
-C {lab_pin.sym} 2640 170 0 0 {name=l144 lab=ql}
-C {lab_pin.sym} 2760 150 0 1 {name=l145 lab=code_m}
-T {v = -1, three gate loads} 2670 180 0 0 0.15 0.15 {}
-C {sky130_stdcells/nor2_1.sym} 2700 300 0 0 {name=xcz VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 2640 280 0 0 {name=l146 lab=code_p}
-C {lab_pin.sym} 2640 320 0 0 {name=l147 lab=code_m}
-C {lab_pin.sym} 2760 300 0 1 {name=l148 lab=code_z}
-T {v = 0, two gate loads} 2670 330 0 0 0.15 0.15 {}
+T {qh latch, reset clears it} 1960 280 0 0 0.2 0.2 {}
+T {set and clear overpower the minimum keepers. rst_n low opens the qhb pull-down and pulls qhb high, which holds qh at 0 even when the comparator fires during reset.} 1960 240 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 380 0 0 {name=MQH1 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 350 0 1 {name=l219 lab=vdd}
+C {lab_pin.sym} 1980 380 0 0 {name=l220 lab=qhb}
+C {lab_pin.sym} 2020 410 0 1 {name=l221 lab=qh}
+C {lab_pin.sym} 2020 380 0 1 {name=l222 lab=vdd}
+T {minimum, keeper} 2035 400 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 530 0 0 {name=MQH2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 500 0 1 {name=l223 lab=qh}
+C {lab_pin.sym} 1980 530 0 0 {name=l224 lab=qhb}
+C {lab_pin.sym} 2020 560 0 1 {name=l225 lab=vss}
+C {lab_pin.sym} 2020 530 0 1 {name=l226 lab=vss}
+T {minimum, keeper} 2035 550 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2160 530 0 0 {name=MQH3 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2180 500 0 1 {name=l227 lab=qh}
+C {lab_pin.sym} 2140 530 0 0 {name=l228 lab=hi_clr}
+C {lab_pin.sym} 2180 560 0 1 {name=l229 lab=vss}
+C {lab_pin.sym} 2180 530 0 1 {name=l230 lab=vss}
+T {2x keeper, wins the write} 2195 550 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2320 380 0 0 {name=MQH4 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2340 350 0 1 {name=l231 lab=vdd}
+C {lab_pin.sym} 2300 380 0 0 {name=l232 lab=qh}
+C {lab_pin.sym} 2340 410 0 1 {name=l233 lab=qhb}
+C {lab_pin.sym} 2340 380 0 1 {name=l234 lab=vdd}
+T {minimum, keeper} 2355 400 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2480 380 0 0 {name=MQH5 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2500 350 0 1 {name=l235 lab=vdd}
+C {lab_pin.sym} 2460 380 0 0 {name=l236 lab=rst_n}
+C {lab_pin.sym} 2500 410 0 1 {name=l237 lab=qhb}
+C {lab_pin.sym} 2500 380 0 1 {name=l238 lab=vdd}
+T {minimum, no fight in reset} 2515 400 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2320 530 0 0 {name=MQH6 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2340 500 0 1 {name=l239 lab=qhb}
+C {lab_pin.sym} 2300 530 0 0 {name=l240 lab=qh}
+C {lab_pin.sym} 2340 560 0 1 {name=l241 lab=qhb_stack}
+C {lab_pin.sym} 2340 530 0 1 {name=l242 lab=vss}
+T {minimum, keeper} 2355 550 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2480 530 0 0 {name=MQH7 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2500 500 0 1 {name=l243 lab=qhb}
+C {lab_pin.sym} 2460 530 0 0 {name=l244 lab=hi_set}
+C {lab_pin.sym} 2500 560 0 1 {name=l245 lab=qhb_stack}
+C {lab_pin.sym} 2500 530 0 1 {name=l246 lab=vss}
+T {2x keeper, wins the write} 2515 550 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 680 0 0 {name=MQH8 L=0.15 W=1.26 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 650 0 1 {name=l247 lab=qhb_stack}
+C {lab_pin.sym} 2380 680 0 0 {name=l248 lab=rst_n}
+C {lab_pin.sym} 2420 710 0 1 {name=l249 lab=vss}
+C {lab_pin.sym} 2420 680 0 1 {name=l250 lab=vss}
+T {3x, in series with set} 2435 700 0 0 0.15 0.15 {}
 
-T {integrator 1 selects, gated by p2} 2940 -100 0 0 0.2 0.2 {}
-C {sky130_stdcells/nand2_1.sym} 3000 0 0 0 {name=x1pb VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 2940 -20 0 0 {name=l149 lab=code_p}
-C {lab_pin.sym} 2940 20 0 0 {name=l150 lab=p2}
-C {lab_pin.sym} 3060 0 0 1 {name=l151 lab=d1pb}
-T {60 ff of switch gates} 2970 30 0 0 0.15 0.15 {}
-C {sky130_stdcells/inv_2.sym} 3200 0 0 0 {name=x1p VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 3160 0 0 0 {name=l152 lab=d1pb}
-C {lab_pin.sym} 3240 0 0 1 {name=l153 lab=d1p}
-T {double drive, second stage of the path} 3170 20 0 0 0.15 0.15 {}
-C {sky130_stdcells/nand2_1.sym} 3000 150 0 0 {name=x1zb VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 2940 130 0 0 {name=l154 lab=code_z}
-C {lab_pin.sym} 2940 170 0 0 {name=l155 lab=p2}
-C {lab_pin.sym} 3060 150 0 1 {name=l156 lab=d1zb}
-T {60 ff of switch gates} 2970 180 0 0 0.15 0.15 {}
-C {sky130_stdcells/inv_2.sym} 3200 150 0 0 {name=x1z VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 3160 150 0 0 {name=l157 lab=d1zb}
-C {lab_pin.sym} 3240 150 0 1 {name=l158 lab=d1z}
-T {double drive, second stage of the path} 3170 170 0 0 0.15 0.15 {}
-C {sky130_stdcells/nand2_1.sym} 3000 300 0 0 {name=x1mb VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 2940 280 0 0 {name=l159 lab=code_m}
-C {lab_pin.sym} 2940 320 0 0 {name=l160 lab=p2}
-C {lab_pin.sym} 3060 300 0 1 {name=l161 lab=d1mb}
-T {60 ff of switch gates} 2970 330 0 0 0.15 0.15 {}
-C {sky130_stdcells/inv_2.sym} 3200 300 0 0 {name=x1m VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 3160 300 0 0 {name=l162 lab=d1mb}
-C {lab_pin.sym} 3240 300 0 1 {name=l163 lab=d1m}
-T {double drive, second stage of the path} 3170 320 0 0 0.15 0.15 {}
+T {ql latch, reset sets it} 1960 840 0 0 0.2 0.2 {}
+T {built as the qh latch, with the reset on the ql side, which holds ql at 1.} 1960 800 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 940 0 0 {name=MQL1 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 910 0 1 {name=l251 lab=vdd}
+C {lab_pin.sym} 1980 940 0 0 {name=l252 lab=qlb}
+C {lab_pin.sym} 2020 970 0 1 {name=l253 lab=ql}
+C {lab_pin.sym} 2020 940 0 1 {name=l254 lab=vdd}
+T {minimum, keeper} 2035 960 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2160 940 0 0 {name=MQL2 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2180 910 0 1 {name=l255 lab=vdd}
+C {lab_pin.sym} 2140 940 0 0 {name=l256 lab=rst_n}
+C {lab_pin.sym} 2180 970 0 1 {name=l257 lab=ql}
+C {lab_pin.sym} 2180 940 0 1 {name=l258 lab=vdd}
+T {minimum, no fight in reset} 2195 960 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1090 0 0 {name=MQL3 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 1060 0 1 {name=l259 lab=ql}
+C {lab_pin.sym} 1980 1090 0 0 {name=l260 lab=qlb}
+C {lab_pin.sym} 2020 1120 0 1 {name=l261 lab=ql_stack}
+C {lab_pin.sym} 2020 1090 0 1 {name=l262 lab=vss}
+T {minimum, keeper} 2035 1110 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2160 1090 0 0 {name=MQL4 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2180 1060 0 1 {name=l263 lab=ql}
+C {lab_pin.sym} 2140 1090 0 0 {name=l264 lab=lo_clr}
+C {lab_pin.sym} 2180 1120 0 1 {name=l265 lab=ql_stack}
+C {lab_pin.sym} 2180 1090 0 1 {name=l266 lab=vss}
+T {2x keeper, wins the write} 2195 1110 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 1240 0 0 {name=MQL5 L=0.15 W=1.26 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2100 1210 0 1 {name=l267 lab=ql_stack}
+C {lab_pin.sym} 2060 1240 0 0 {name=l268 lab=rst_n}
+C {lab_pin.sym} 2100 1270 0 1 {name=l269 lab=vss}
+C {lab_pin.sym} 2100 1240 0 1 {name=l270 lab=vss}
+T {3x, in series with clear} 2115 1260 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2320 940 0 0 {name=MQL6 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2340 910 0 1 {name=l271 lab=vdd}
+C {lab_pin.sym} 2300 940 0 0 {name=l272 lab=ql}
+C {lab_pin.sym} 2340 970 0 1 {name=l273 lab=qlb}
+C {lab_pin.sym} 2340 940 0 1 {name=l274 lab=vdd}
+T {minimum, keeper} 2355 960 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2320 1090 0 0 {name=MQL7 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2340 1060 0 1 {name=l275 lab=qlb}
+C {lab_pin.sym} 2300 1090 0 0 {name=l276 lab=ql}
+C {lab_pin.sym} 2340 1120 0 1 {name=l277 lab=vss}
+C {lab_pin.sym} 2340 1090 0 1 {name=l278 lab=vss}
+T {minimum, keeper} 2355 1110 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2480 1090 0 0 {name=MQL8 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2500 1060 0 1 {name=l279 lab=qlb}
+C {lab_pin.sym} 2460 1090 0 0 {name=l280 lab=lo_set}
+C {lab_pin.sym} 2500 1120 0 1 {name=l281 lab=vss}
+C {lab_pin.sym} 2500 1090 0 1 {name=l282 lab=vss}
+T {2x keeper, wins the write} 2515 1110 0 0 0.15 0.15 {}
 
-T {integrator 2 selects, gated by p1} 2940 400 0 0 0.2 0.2 {}
-C {sky130_stdcells/nand2_1.sym} 3000 500 0 0 {name=x2pb VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 2940 480 0 0 {name=l164 lab=code_p}
-C {lab_pin.sym} 2940 520 0 0 {name=l165 lab=p1}
-C {lab_pin.sym} 3060 500 0 1 {name=l166 lab=d2pb}
-T {60 ff of switch gates} 2970 530 0 0 0.15 0.15 {}
-C {sky130_stdcells/inv_2.sym} 3200 500 0 0 {name=x2p VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 3160 500 0 0 {name=l167 lab=d2pb}
-C {lab_pin.sym} 3240 500 0 1 {name=l168 lab=d2p}
-T {double drive, second stage of the path} 3170 520 0 0 0.15 0.15 {}
-C {sky130_stdcells/nand2_1.sym} 3000 650 0 0 {name=x2zb VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 2940 630 0 0 {name=l169 lab=code_z}
-C {lab_pin.sym} 2940 670 0 0 {name=l170 lab=p1}
-C {lab_pin.sym} 3060 650 0 1 {name=l171 lab=d2zb}
-T {60 ff of switch gates} 2970 680 0 0 0.15 0.15 {}
-C {sky130_stdcells/inv_2.sym} 3200 650 0 0 {name=x2z VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 3160 650 0 0 {name=l172 lab=d2zb}
-C {lab_pin.sym} 3240 650 0 1 {name=l173 lab=d2z}
-T {double drive, second stage of the path} 3170 670 0 0 0.15 0.15 {}
-C {sky130_stdcells/nand2_1.sym} 3000 800 0 0 {name=x2mb VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 2940 780 0 0 {name=l174 lab=code_m}
-C {lab_pin.sym} 2940 820 0 0 {name=l175 lab=p1}
-C {lab_pin.sym} 3060 800 0 1 {name=l176 lab=d2mb}
-T {60 ff of switch gates} 2970 830 0 0 0.15 0.15 {}
-C {sky130_stdcells/inv_2.sym} 3200 800 0 0 {name=x2m VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 3160 800 0 0 {name=l177 lab=d2mb}
-C {lab_pin.sym} 3240 800 0 1 {name=l178 lab=d2m}
-T {double drive, second stage of the path} 3170 820 0 0 0.15 0.15 {}
+T {dac decode, code 10 reads as zero} 2800 -100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2840 0 0 0 {name=MC1 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2860 -30 0 1 {name=l283 lab=vdd}
+C {lab_pin.sym} 2820 0 0 0 {name=l284 lab=qhb}
+C {lab_pin.sym} 2860 30 0 1 {name=l285 lab=code_p_stack}
+C {lab_pin.sym} 2860 0 0 1 {name=l286 lab=vdd}
+T {2x, series pair} 2875 20 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2840 150 0 0 {name=MC2 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2860 120 0 1 {name=l287 lab=code_p_stack}
+C {lab_pin.sym} 2820 150 0 0 {name=l288 lab=qlb}
+C {lab_pin.sym} 2860 180 0 1 {name=l289 lab=code_p}
+C {lab_pin.sym} 2860 150 0 1 {name=l290 lab=vdd}
+T {2x, series pair} 2875 170 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2840 300 0 0 {name=MC3 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2860 270 0 1 {name=l291 lab=code_p}
+C {lab_pin.sym} 2820 300 0 0 {name=l292 lab=qhb}
+C {lab_pin.sym} 2860 330 0 1 {name=l293 lab=vss}
+C {lab_pin.sym} 2860 300 0 1 {name=l294 lab=vss}
+T {minimum, three gate loads} 2875 320 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 300 0 0 {name=MC4 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 270 0 1 {name=l295 lab=code_p}
+C {lab_pin.sym} 2980 300 0 0 {name=l296 lab=qlb}
+C {lab_pin.sym} 3020 330 0 1 {name=l297 lab=vss}
+C {lab_pin.sym} 3020 300 0 1 {name=l298 lab=vss}
+T {minimum, three gate loads} 3035 320 0 0 0.15 0.15 {}
+T {code_p = nor(qhb, qlb), v = +1} 2840 -40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3240 0 0 0 {name=MC5 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3260 -30 0 1 {name=l299 lab=vdd}
+C {lab_pin.sym} 3220 0 0 0 {name=l300 lab=qh}
+C {lab_pin.sym} 3260 30 0 1 {name=l301 lab=code_m_stack}
+C {lab_pin.sym} 3260 0 0 1 {name=l302 lab=vdd}
+T {2x, series pair} 3275 20 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3240 150 0 0 {name=MC6 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3260 120 0 1 {name=l303 lab=code_m_stack}
+C {lab_pin.sym} 3220 150 0 0 {name=l304 lab=ql}
+C {lab_pin.sym} 3260 180 0 1 {name=l305 lab=code_m}
+C {lab_pin.sym} 3260 150 0 1 {name=l306 lab=vdd}
+T {2x, series pair} 3275 170 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3240 300 0 0 {name=MC7 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3260 270 0 1 {name=l307 lab=code_m}
+C {lab_pin.sym} 3220 300 0 0 {name=l308 lab=qh}
+C {lab_pin.sym} 3260 330 0 1 {name=l309 lab=vss}
+C {lab_pin.sym} 3260 300 0 1 {name=l310 lab=vss}
+T {minimum, three gate loads} 3275 320 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 300 0 0 {name=MC8 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3420 270 0 1 {name=l311 lab=code_m}
+C {lab_pin.sym} 3380 300 0 0 {name=l312 lab=ql}
+C {lab_pin.sym} 3420 330 0 1 {name=l313 lab=vss}
+C {lab_pin.sym} 3420 300 0 1 {name=l314 lab=vss}
+T {minimum, three gate loads} 3435 320 0 0 0.15 0.15 {}
+T {code_m = nor(qh, ql), v = -1} 3240 -40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3640 0 0 0 {name=MC9 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3660 -30 0 1 {name=l315 lab=vdd}
+C {lab_pin.sym} 3620 0 0 0 {name=l316 lab=code_p}
+C {lab_pin.sym} 3660 30 0 1 {name=l317 lab=code_z_stack}
+C {lab_pin.sym} 3660 0 0 1 {name=l318 lab=vdd}
+T {2x, series pair} 3675 20 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3640 150 0 0 {name=MC10 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3660 120 0 1 {name=l319 lab=code_z_stack}
+C {lab_pin.sym} 3620 150 0 0 {name=l320 lab=code_m}
+C {lab_pin.sym} 3660 180 0 1 {name=l321 lab=code_z}
+C {lab_pin.sym} 3660 150 0 1 {name=l322 lab=vdd}
+T {2x, series pair} 3675 170 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3640 300 0 0 {name=MC11 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3660 270 0 1 {name=l323 lab=code_z}
+C {lab_pin.sym} 3620 300 0 0 {name=l324 lab=code_p}
+C {lab_pin.sym} 3660 330 0 1 {name=l325 lab=vss}
+C {lab_pin.sym} 3660 300 0 1 {name=l326 lab=vss}
+T {minimum, two gate loads} 3675 320 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3800 300 0 0 {name=MC12 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3820 270 0 1 {name=l327 lab=code_z}
+C {lab_pin.sym} 3780 300 0 0 {name=l328 lab=code_m}
+C {lab_pin.sym} 3820 330 0 1 {name=l329 lab=vss}
+C {lab_pin.sym} 3820 300 0 1 {name=l330 lab=vss}
+T {minimum, two gate loads} 3835 320 0 0 0.15 0.15 {}
+T {code_z = nor(code_p, code_m), v = 0} 3640 -40 0 0 0.15 0.15 {}
+
+T {integrator 1 selects, gated by p2} 4200 -100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4240 0 0 0 {name=MS1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4260 -30 0 1 {name=l331 lab=vdd}
+C {lab_pin.sym} 4220 0 0 0 {name=l332 lab=code_p}
+C {lab_pin.sym} 4260 30 0 1 {name=l333 lab=d1pb}
+C {lab_pin.sym} 4260 0 0 1 {name=l334 lab=vdd}
+T {drives 60 ff of switch gates} 4275 20 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4400 0 0 0 {name=MS2 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4420 -30 0 1 {name=l335 lab=vdd}
+C {lab_pin.sym} 4380 0 0 0 {name=l336 lab=p2}
+C {lab_pin.sym} 4420 30 0 1 {name=l337 lab=d1pb}
+C {lab_pin.sym} 4420 0 0 1 {name=l338 lab=vdd}
+T {drives 60 ff of switch gates} 4435 20 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4240 150 0 0 {name=MS3 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4260 120 0 1 {name=l339 lab=d1pb}
+C {lab_pin.sym} 4220 150 0 0 {name=l340 lab=code_p}
+C {lab_pin.sym} 4260 180 0 1 {name=l341 lab=d1pb_stack}
+C {lab_pin.sym} 4260 150 0 1 {name=l342 lab=vss}
+T {series pair, drives 60 ff} 4275 170 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4240 300 0 0 {name=MS4 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4260 270 0 1 {name=l343 lab=d1pb_stack}
+C {lab_pin.sym} 4220 300 0 0 {name=l344 lab=p2}
+C {lab_pin.sym} 4260 330 0 1 {name=l345 lab=vss}
+C {lab_pin.sym} 4260 300 0 1 {name=l346 lab=vss}
+T {series pair, drives 60 ff} 4275 320 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4560 0 0 0 {name=MS5 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4580 -30 0 1 {name=l347 lab=vdd}
+C {lab_pin.sym} 4540 0 0 0 {name=l348 lab=d1pb}
+C {lab_pin.sym} 4580 30 0 1 {name=l349 lab=d1p}
+C {lab_pin.sym} 4580 0 0 1 {name=l350 lab=vdd}
+T {2x, drives 60 ff of switch gates} 4595 20 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4560 150 0 0 {name=MS6 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4580 120 0 1 {name=l351 lab=d1p}
+C {lab_pin.sym} 4540 150 0 0 {name=l352 lab=d1pb}
+C {lab_pin.sym} 4580 180 0 1 {name=l353 lab=vss}
+C {lab_pin.sym} 4580 150 0 1 {name=l354 lab=vss}
+T {drives 60 ff of switch gates} 4595 170 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4800 0 0 0 {name=MS7 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4820 -30 0 1 {name=l355 lab=vdd}
+C {lab_pin.sym} 4780 0 0 0 {name=l356 lab=code_z}
+C {lab_pin.sym} 4820 30 0 1 {name=l357 lab=d1zb}
+C {lab_pin.sym} 4820 0 0 1 {name=l358 lab=vdd}
+T {drives 60 ff of switch gates} 4835 20 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4960 0 0 0 {name=MS8 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4980 -30 0 1 {name=l359 lab=vdd}
+C {lab_pin.sym} 4940 0 0 0 {name=l360 lab=p2}
+C {lab_pin.sym} 4980 30 0 1 {name=l361 lab=d1zb}
+C {lab_pin.sym} 4980 0 0 1 {name=l362 lab=vdd}
+T {drives 60 ff of switch gates} 4995 20 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4800 150 0 0 {name=MS9 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4820 120 0 1 {name=l363 lab=d1zb}
+C {lab_pin.sym} 4780 150 0 0 {name=l364 lab=code_z}
+C {lab_pin.sym} 4820 180 0 1 {name=l365 lab=d1zb_stack}
+C {lab_pin.sym} 4820 150 0 1 {name=l366 lab=vss}
+T {series pair, drives 60 ff} 4835 170 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4800 300 0 0 {name=MS10 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4820 270 0 1 {name=l367 lab=d1zb_stack}
+C {lab_pin.sym} 4780 300 0 0 {name=l368 lab=p2}
+C {lab_pin.sym} 4820 330 0 1 {name=l369 lab=vss}
+C {lab_pin.sym} 4820 300 0 1 {name=l370 lab=vss}
+T {series pair, drives 60 ff} 4835 320 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5120 0 0 0 {name=MS11 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5140 -30 0 1 {name=l371 lab=vdd}
+C {lab_pin.sym} 5100 0 0 0 {name=l372 lab=d1zb}
+C {lab_pin.sym} 5140 30 0 1 {name=l373 lab=d1z}
+C {lab_pin.sym} 5140 0 0 1 {name=l374 lab=vdd}
+T {2x, drives 60 ff of switch gates} 5155 20 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5120 150 0 0 {name=MS12 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5140 120 0 1 {name=l375 lab=d1z}
+C {lab_pin.sym} 5100 150 0 0 {name=l376 lab=d1zb}
+C {lab_pin.sym} 5140 180 0 1 {name=l377 lab=vss}
+C {lab_pin.sym} 5140 150 0 1 {name=l378 lab=vss}
+T {drives 60 ff of switch gates} 5155 170 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5360 0 0 0 {name=MS13 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5380 -30 0 1 {name=l379 lab=vdd}
+C {lab_pin.sym} 5340 0 0 0 {name=l380 lab=code_m}
+C {lab_pin.sym} 5380 30 0 1 {name=l381 lab=d1mb}
+C {lab_pin.sym} 5380 0 0 1 {name=l382 lab=vdd}
+T {drives 60 ff of switch gates} 5395 20 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5520 0 0 0 {name=MS14 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5540 -30 0 1 {name=l383 lab=vdd}
+C {lab_pin.sym} 5500 0 0 0 {name=l384 lab=p2}
+C {lab_pin.sym} 5540 30 0 1 {name=l385 lab=d1mb}
+C {lab_pin.sym} 5540 0 0 1 {name=l386 lab=vdd}
+T {drives 60 ff of switch gates} 5555 20 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5360 150 0 0 {name=MS15 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5380 120 0 1 {name=l387 lab=d1mb}
+C {lab_pin.sym} 5340 150 0 0 {name=l388 lab=code_m}
+C {lab_pin.sym} 5380 180 0 1 {name=l389 lab=d1mb_stack}
+C {lab_pin.sym} 5380 150 0 1 {name=l390 lab=vss}
+T {series pair, drives 60 ff} 5395 170 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5360 300 0 0 {name=MS16 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5380 270 0 1 {name=l391 lab=d1mb_stack}
+C {lab_pin.sym} 5340 300 0 0 {name=l392 lab=p2}
+C {lab_pin.sym} 5380 330 0 1 {name=l393 lab=vss}
+C {lab_pin.sym} 5380 300 0 1 {name=l394 lab=vss}
+T {series pair, drives 60 ff} 5395 320 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5680 0 0 0 {name=MS17 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5700 -30 0 1 {name=l395 lab=vdd}
+C {lab_pin.sym} 5660 0 0 0 {name=l396 lab=d1mb}
+C {lab_pin.sym} 5700 30 0 1 {name=l397 lab=d1m}
+C {lab_pin.sym} 5700 0 0 1 {name=l398 lab=vdd}
+T {2x, drives 60 ff of switch gates} 5715 20 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5680 150 0 0 {name=MS18 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5700 120 0 1 {name=l399 lab=d1m}
+C {lab_pin.sym} 5660 150 0 0 {name=l400 lab=d1mb}
+C {lab_pin.sym} 5700 180 0 1 {name=l401 lab=vss}
+C {lab_pin.sym} 5700 150 0 1 {name=l402 lab=vss}
+T {drives 60 ff of switch gates} 5715 170 0 0 0.15 0.15 {}
+
+T {integrator 2 selects, gated by p1} 4200 500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4240 600 0 0 {name=MT1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4260 570 0 1 {name=l403 lab=vdd}
+C {lab_pin.sym} 4220 600 0 0 {name=l404 lab=code_p}
+C {lab_pin.sym} 4260 630 0 1 {name=l405 lab=d2pb}
+C {lab_pin.sym} 4260 600 0 1 {name=l406 lab=vdd}
+T {drives 60 ff of switch gates} 4275 620 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4400 600 0 0 {name=MT2 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4420 570 0 1 {name=l407 lab=vdd}
+C {lab_pin.sym} 4380 600 0 0 {name=l408 lab=p1}
+C {lab_pin.sym} 4420 630 0 1 {name=l409 lab=d2pb}
+C {lab_pin.sym} 4420 600 0 1 {name=l410 lab=vdd}
+T {drives 60 ff of switch gates} 4435 620 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4240 750 0 0 {name=MT3 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4260 720 0 1 {name=l411 lab=d2pb}
+C {lab_pin.sym} 4220 750 0 0 {name=l412 lab=code_p}
+C {lab_pin.sym} 4260 780 0 1 {name=l413 lab=d2pb_stack}
+C {lab_pin.sym} 4260 750 0 1 {name=l414 lab=vss}
+T {series pair, drives 60 ff} 4275 770 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4240 900 0 0 {name=MT4 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4260 870 0 1 {name=l415 lab=d2pb_stack}
+C {lab_pin.sym} 4220 900 0 0 {name=l416 lab=p1}
+C {lab_pin.sym} 4260 930 0 1 {name=l417 lab=vss}
+C {lab_pin.sym} 4260 900 0 1 {name=l418 lab=vss}
+T {series pair, drives 60 ff} 4275 920 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4560 600 0 0 {name=MT5 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4580 570 0 1 {name=l419 lab=vdd}
+C {lab_pin.sym} 4540 600 0 0 {name=l420 lab=d2pb}
+C {lab_pin.sym} 4580 630 0 1 {name=l421 lab=d2p}
+C {lab_pin.sym} 4580 600 0 1 {name=l422 lab=vdd}
+T {2x, drives 60 ff of switch gates} 4595 620 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4560 750 0 0 {name=MT6 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4580 720 0 1 {name=l423 lab=d2p}
+C {lab_pin.sym} 4540 750 0 0 {name=l424 lab=d2pb}
+C {lab_pin.sym} 4580 780 0 1 {name=l425 lab=vss}
+C {lab_pin.sym} 4580 750 0 1 {name=l426 lab=vss}
+T {drives 60 ff of switch gates} 4595 770 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4800 600 0 0 {name=MT7 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4820 570 0 1 {name=l427 lab=vdd}
+C {lab_pin.sym} 4780 600 0 0 {name=l428 lab=code_z}
+C {lab_pin.sym} 4820 630 0 1 {name=l429 lab=d2zb}
+C {lab_pin.sym} 4820 600 0 1 {name=l430 lab=vdd}
+T {drives 60 ff of switch gates} 4835 620 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4960 600 0 0 {name=MT8 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4980 570 0 1 {name=l431 lab=vdd}
+C {lab_pin.sym} 4940 600 0 0 {name=l432 lab=p1}
+C {lab_pin.sym} 4980 630 0 1 {name=l433 lab=d2zb}
+C {lab_pin.sym} 4980 600 0 1 {name=l434 lab=vdd}
+T {drives 60 ff of switch gates} 4995 620 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4800 750 0 0 {name=MT9 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4820 720 0 1 {name=l435 lab=d2zb}
+C {lab_pin.sym} 4780 750 0 0 {name=l436 lab=code_z}
+C {lab_pin.sym} 4820 780 0 1 {name=l437 lab=d2zb_stack}
+C {lab_pin.sym} 4820 750 0 1 {name=l438 lab=vss}
+T {series pair, drives 60 ff} 4835 770 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4800 900 0 0 {name=MT10 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4820 870 0 1 {name=l439 lab=d2zb_stack}
+C {lab_pin.sym} 4780 900 0 0 {name=l440 lab=p1}
+C {lab_pin.sym} 4820 930 0 1 {name=l441 lab=vss}
+C {lab_pin.sym} 4820 900 0 1 {name=l442 lab=vss}
+T {series pair, drives 60 ff} 4835 920 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5120 600 0 0 {name=MT11 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5140 570 0 1 {name=l443 lab=vdd}
+C {lab_pin.sym} 5100 600 0 0 {name=l444 lab=d2zb}
+C {lab_pin.sym} 5140 630 0 1 {name=l445 lab=d2z}
+C {lab_pin.sym} 5140 600 0 1 {name=l446 lab=vdd}
+T {2x, drives 60 ff of switch gates} 5155 620 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5120 750 0 0 {name=MT12 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5140 720 0 1 {name=l447 lab=d2z}
+C {lab_pin.sym} 5100 750 0 0 {name=l448 lab=d2zb}
+C {lab_pin.sym} 5140 780 0 1 {name=l449 lab=vss}
+C {lab_pin.sym} 5140 750 0 1 {name=l450 lab=vss}
+T {drives 60 ff of switch gates} 5155 770 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5360 600 0 0 {name=MT13 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5380 570 0 1 {name=l451 lab=vdd}
+C {lab_pin.sym} 5340 600 0 0 {name=l452 lab=code_m}
+C {lab_pin.sym} 5380 630 0 1 {name=l453 lab=d2mb}
+C {lab_pin.sym} 5380 600 0 1 {name=l454 lab=vdd}
+T {drives 60 ff of switch gates} 5395 620 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5520 600 0 0 {name=MT14 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5540 570 0 1 {name=l455 lab=vdd}
+C {lab_pin.sym} 5500 600 0 0 {name=l456 lab=p1}
+C {lab_pin.sym} 5540 630 0 1 {name=l457 lab=d2mb}
+C {lab_pin.sym} 5540 600 0 1 {name=l458 lab=vdd}
+T {drives 60 ff of switch gates} 5555 620 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5360 750 0 0 {name=MT15 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5380 720 0 1 {name=l459 lab=d2mb}
+C {lab_pin.sym} 5340 750 0 0 {name=l460 lab=code_m}
+C {lab_pin.sym} 5380 780 0 1 {name=l461 lab=d2mb_stack}
+C {lab_pin.sym} 5380 750 0 1 {name=l462 lab=vss}
+T {series pair, drives 60 ff} 5395 770 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5360 900 0 0 {name=MT16 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5380 870 0 1 {name=l463 lab=d2mb_stack}
+C {lab_pin.sym} 5340 900 0 0 {name=l464 lab=p1}
+C {lab_pin.sym} 5380 930 0 1 {name=l465 lab=vss}
+C {lab_pin.sym} 5380 900 0 1 {name=l466 lab=vss}
+T {series pair, drives 60 ff} 5395 920 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5680 600 0 0 {name=MT17 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5700 570 0 1 {name=l467 lab=vdd}
+C {lab_pin.sym} 5660 600 0 0 {name=l468 lab=d2mb}
+C {lab_pin.sym} 5700 630 0 1 {name=l469 lab=d2m}
+C {lab_pin.sym} 5700 600 0 1 {name=l470 lab=vdd}
+T {2x, drives 60 ff of switch gates} 5715 620 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5680 750 0 0 {name=MT18 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5700 720 0 1 {name=l471 lab=d2m}
+C {lab_pin.sym} 5660 750 0 0 {name=l472 lab=d2mb}
+C {lab_pin.sym} 5700 780 0 1 {name=l473 lab=vss}
+C {lab_pin.sym} 5700 750 0 1 {name=l474 lab=vss}
+T {drives 60 ff of switch gates} 5715 770 0 0 0.15 0.15 {}
