@@ -5,7 +5,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/dsm.toml
 PYTHON ?= python3
 
-.PHONY: netlist test unit signoff sim sine tgate clean
+.PHONY: netlist test unit signoff sim sine tgate steps clean
 
 netlist: $(NETLISTS)
 
@@ -26,11 +26,17 @@ signoff: netlist
 test: netlist unit signoff
 
 sim: netlist
-	signoff sim $(CONFIG) mod_dc_long --corner tt --at spd=1 --out build/signoff/sim_dc
+	signoff sim $(CONFIG) mod_dc --corner tt --at spd=1 --out build/signoff/sim_dc
 	signoff sim $(CONFIG) sine --corner tt --at spd=1 --out build/signoff/sim_sine
 
 sine: netlist
 	signoff sim $(CONFIG) sine --corner tt --at spd=0,1 --out build/signoff/sine
+
+# the integrator bench with no step limit against a 0.05 ns limit, at tt in both modes. signoff sim
+# exits 1 when a row misses in the other mode, so its status is not kept; steps.py fails on a missing record
+steps: netlist
+	-signoff sim $(CONFIG) integrator integrator_fine --corner tt --at spd=0,1 --out build/signoff/steps -j 4
+	$(PYTHON) benches/steps.py build/signoff/steps/spec
 
 tgate: netlist
 	signoff sim $(CONFIG) tgate --corner ss_cold,ff_cold --out build/signoff/tgate

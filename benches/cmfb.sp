@@ -2,7 +2,6 @@
 
 .param spd=1
 .param period={spd > 0.5 ? 125n : 500n}
-.param tmax={spd > 0.5 ? 0.25n : 0.5n}
 .include ../spice/int1.spice
 
 vdd vdd 0 {vdd}
@@ -55,11 +54,12 @@ xr2n r2n vcm vdd 0 vdd 0 tgate
 .ic v(xb.vop)={vcm-0.2} v(xb.von)={vcm-0.2} v(xb.vxp)={vcm} v(xb.vxn)={vcm}
 
 .save v(clk) v(p2) v(xa.vop) v(xa.von) v(xb.vop) v(xb.von)
-.tran {tmax} {40*period}
+.tran 0.1n {40*period} 0 {period}
 
 .control
 set num_threads=1
 run
+rusage all
 wrdata cmfb.txt v(clk) v(p2) v(xa.vop) v(xa.von) v(xb.vop) v(xb.von)
 .endc
 .end

@@ -56,11 +56,13 @@ xr2n r2n vcm vdd 0 vdd 0 tgate
 * the 8 MHz mode, then the same sample again in the 2 MHz mode
 .control
 set num_threads=1
-tran 0.25n 1.53u
+tran 0.1n 1.53u 0 125n
+rusage all
 wrdata int_offset_8m.txt v(clk) v(p2) v(xi1.vop) v(xi1.von) v(xi1.vxp) v(xi1.vxn) v(xi1.k1) v(xi1.ce) v(xi1.se) v(inp) v(inn)
 alterparam mode=0
 reset
-tran 0.5n 6.05u
+tran 0.1n 6.05u 0 500n
+rusage all
 wrdata int_offset_2m.txt v(clk) v(p2) v(xi1.vop) v(xi1.von) v(xi1.vxp) v(xi1.vxn) v(xi1.k1) v(xi1.ce) v(xi1.se) v(inp) v(inn)
 .endc
 .end

@@ -44,6 +44,8 @@ def transfers(time, waves, vdd):
     rises = crossings(time, waves["p2"], half, True)
     falls = crossings(time, waves["p2"], half, False)
     k1_rises = crossings(time, waves["k1"], half, True)
+    k1_lows = crossings(time, waves["k1"], 0.1 * vdd, True)
+    k1_highs = crossings(time, waves["k1"], 0.9 * vdd, True)
     ce_falls = crossings(time, waves["ce"], half, False)
     se_falls = crossings(time, waves["se"], half, False)
     found = []
@@ -55,11 +57,15 @@ def transfers(time, waves, vdd):
         k1 = k1_rises[(k1_rises > start) & (k1_rises < end)]
         ce = ce_falls[(ce_falls > start) & (ce_falls < end + 5e-9)]
         se = se_falls[(se_falls > start) & (se_falls < end + 5e-9)]
+        low = k1_lows[(k1_lows > start) & (k1_lows < end)]
+        high = k1_highs[(k1_highs > start) & (k1_highs < end)]
+        rise = high[high > low[0]][0] - low[0] if len(low) and len(high[high > low[0]]) else None
         probe = end - 1e-9
         found.append({
             "start": start,
             "end": end,
             "k1": k1[0] if len(k1) else None,
+            "k1_rise": rise,
             "ce": ce[-1] if len(ce) else None,
             "se": se[-1] if len(se) else None,
             "u": value_at(time, waves["inp"] - waves["inn"], start - 3e-9),
@@ -132,6 +138,9 @@ def figures(time, waves, vdd, period):
     }
     if stops:
         result["stop_ns"] = max(stops) * 1e9
+    rises = [item["k1_rise"] for item in used if item["k1_rise"] is not None]
+    if rises:
+        result["k1_rise_ns"] = max(rises) * 1e9
     return result
 
 

@@ -1,7 +1,8 @@
 * integrator: int1 transfers at nine inputs and three common modes with v = 0, then five inputs at each v
 
 .param period={spd > 0.5 ? 125n : 500n}
-.param tmax={spd > 0.5 ? 0.1n : 0.2n}
+* no step limit unless a wrapper deck sets one
+.param tmax={period}
 .param warm=10
 .include ../spice/int1.spice
 
@@ -18,8 +19,8 @@ rrn vrns vrefn 100
 vclk clk 0 pulse(0 {vdd} 0 1n 1n {period/2-1n} {period})
 vspd spd 0 {spd*vdd}
 
-* clear in p1 of every clock, released 10 ns before p1 ends
-brstn rstns 0 v = {vdd} * min(1, max(0, (time - floor(time/{period})*{period} - ({period}/2 - 10n))/1n))
+* clear in p1 of every clock, from 5 ns after CLK rises, once p2 has ended, until 10 ns before p1 ends
+vrstn rstns 0 pulse({vdd} 0 5n 1n 1n {period/2 - 17n} {period})
 rrstn rstns rst_n 100
 crstn rst_n 0 10p
 
@@ -78,11 +79,12 @@ xdf2 if2 if2 vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=5 nf=1 ad=1.45 as=1.45 pd=10.
 
 .save v(clk) v(p2) v(xi1.vop) v(xi1.von) v(xi1.vxp) v(xi1.vxn) v(xi1.k1) v(xi1.ce) v(xi1.se) v(inp) v(inn)
 
-.tran {tmax} {(50 + warm)*period}
+.tran 0.1n {(50 + warm)*period} 0 {tmax}
 
 .control
 set num_threads=1
 run
+rusage all
 wrdata integrator.txt v(clk) v(p2) v(xi1.vop) v(xi1.von) v(xi1.vxp) v(xi1.vxn) v(xi1.k1) v(xi1.ce) v(xi1.se) v(inp) v(inn)
 .endc
 .end

@@ -9,6 +9,7 @@ import numpy as np
 from integrator import clock_period, crossings, read_record
 
 COLUMNS = ["clk", "qh", "ql", "inp", "inn"]
+SUPPLIES = ["vdd", "vcm", "vrefp", "vrefn"]
 REFERENCE = 0.8
 FULL_SCALE = 1.6
 RESET_CLOCKS = 2
@@ -42,6 +43,15 @@ def read_bitstream(path, vdd):
     return codes, inputs, period
 
 
+def average_power(time, currents, levels, start):
+    """Power drawn from each supply after start, averaged over time: sources report the current into their + node, so a drawn current is negative."""
+    keep = time >= start
+    if np.count_nonzero(keep) < 2:
+        raise ValueError("no record after the start of the measured clocks")
+    span = time[keep][-1] - time[keep][0]
+    return sum(-levels[name] * np.trapezoid(currents[name][keep], time[keep]) / span for name in levels)
+
+
 def dc_figures(codes, inputs, levels=3):
     """Mean of v over the measured clocks of each level, and the error against the input with the middle level's mean removed."""
     length = SETTLING + MEASURED
@@ -66,10 +76,15 @@ def dc_figures(codes, inputs, levels=3):
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    codes, inputs, _ = read_bitstream(folder / "mod_dc.txt", vdd)
+    levels = {name: float(os.environ[f"SIGNOFF_{name.upper()}"]) for name in SUPPLIES}
+    path = folder / "mod_dc.txt"
+    time, waves = read_record(path, COLUMNS + SUPPLIES)
+    period = clock_period(time, waves["clk"], levels["vdd"])
+    codes, inputs = bitstream(time, waves, levels["vdd"], period)
     for name, value in dc_figures(codes, inputs).items():
         print(f"{name} = {value:.6g}")
+    power = average_power(time, waves, levels, RESET_CLOCKS * period)
+    print(f"power_mw = {power * 1e3:.6g}")
 
 
 if __name__ == "__main__":

@@ -1,8 +1,8 @@
 * mod_dc: whole modulator from reset at -0.5, 0 and +0.5 of full scale, 8 settling and 128 measured clocks each
 
 .param period={spd > 0.5 ? 125n : 500n}
-.param tmax={spd > 0.5 ? 0.5n : 1n}
 .param level=136
+.param stop={2*period + 3*level*period}
 .include ../spice/int1.spice
 .include ../spice/int2.spice
 .include ../spice/dsm.spice
@@ -35,18 +35,17 @@ cqh qh 0 5f
 cql ql 0 5f
 
 .save v(clk) v(qh) v(ql) v(inp) v(inn) i(vdd) i(vcms) i(vrps) i(vrns)
-.tran {tmax} {2*period + 3*level*period}
 
-* average power from the supply and the three references over the three levels
-.meas tran idd avg i(vdd) from={2*period} to={2*period + 3*level*period}
-.meas tran icm avg i(vcms) from={2*period} to={2*period + 3*level*period}
-.meas tran irp avg i(vrps) from={2*period} to={2*period + 3*level*period}
-.meas tran irn avg i(vrns) from={2*period} to={2*period + 3*level*period}
-.meas tran power_mw param='-1000*(vdd*idd + vcm*icm + vrefp*irp + vrefn*irn)'
+* no step limit: the events set the step
+.tran 1n {stop} 0 {period}
+
+* device bypass halves the cost of a whole-modulator clock; its effect on the figures is in the README
+.option bypass=1
 
 .control
 set num_threads=1
 run
-wrdata mod_dc.txt v(clk) v(qh) v(ql) v(inp) v(inn)
+rusage all
+wrdata mod_dc.txt v(clk) v(qh) v(ql) v(inp) v(inn) i(vdd) i(vcms) i(vrps) i(vrns)
 .endc
 .end

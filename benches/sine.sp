@@ -1,7 +1,6 @@
 * sine: whole modulator with a -5 dBFS coherent sine over 1024 clocks
 
 .param period={spd > 0.5 ? 125n : 500n}
-.param tmax={spd > 0.5 ? 0.5n : 1n}
 .param cycles=3 points=1024 settle=16
 .param amplitude={0.8*10**(-5/20)}
 .include ../spice/int1.spice
@@ -29,11 +28,15 @@ rin ins inn 100
 xdut inp inn clk spd rst_n qh ql vcm vrefp vrefn vdd 0 dsm
 
 .save v(clk) v(qh) v(ql) v(inp) v(inn)
-.tran {tmax} {(2 + settle + points)*period}
+.tran 1n {(2 + settle + points)*period} 0 {period}
+
+* device bypass halves the cost of a whole-modulator clock; its effect on the figures is in the README
+.option bypass=1
 
 .control
 set num_threads=1
 run
+rusage all
 wrdata sine.txt v(clk) v(qh) v(ql) v(inp) v(inn)
 .endc
 .end

@@ -181,3 +181,88 @@ Second review
      - serious
      - inl_pct is the output step's best-fit deviation divided by the gain of 0.25, then by 1.6 V
      - integrator inl_pct and its unit test with a known cubic (passes)
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result so far
+   * - C1
+     - K1's decision stage had no regeneration, so k1 was a 1 to 2 ns pulse or an 8 ns edge after
+       each crossing
+     - serious
+     - Cross pair at 1.15 times the diode load, output stage widened, and a hold device that pulls
+       latch1 to VDD once k1 is high, so K1 decides once and holds until the preset
+     - integrator k1_rise_ns and crossed (run A): k1 rises in 0.078 ns at tt and at most 0.125 ns
+       at any corner, and 42 of 42 transfers cross except 41 at ss_cold and 2 MHz. At ss_cold K1
+       still decides as its reset ends on the large steps (open, listed under transfer_inl)
+   * - C2
+     - The transfer's end depended on the step: 41 of 62 codes changed between a 0.5 and a 10 ns
+       limit
+     - serious
+     - xfer_ctl ends the transfer with a set-reset latch of transistors, set by k1 and cleared by the
+       preset; gear with chgtol = 1e-15 and trtol = 1 for every bench in the configuration; no bench
+       limits its step
+     - make steps (run S): every transfer ends at K1's edge with and without the limit in both
+       modes; the printed figures agree within 0.2 ns of margin and 0.002% of inl_pct, and the
+       largest end-state difference is 1.9 mV input-referred at 8 MHz and 8.4 mV at 2 MHz, both
+       on short-ramp transfers
+   * - C3
+     - mod_dc ran its transient twice and its power line failed
+     - serious
+     - mod_dc writes its supply currents and benches/mod_dc.py works out power_mw
+     - mod_dc at tt (run C): C3_RESULT
+   * - C4
+     - The whole modulator cost 5.8 s of ngspice time a clock
+     - serious
+     - The standard cells in quant and xfer_ctl are replaced by 72 and 26 transistors of the
+       project's own, clkgen is redesigned with fewer stages after each clock edge, and the
+       whole-modulator decks set device bypass
+     - rusage in the README's bench cost table: C4_RESULT
+   * - C5
+     - The DAC middle level is off by 17.6 mV input-referred
+     - serious
+     - not fixed yet
+     - integrator dac_mid_mv (run A): 34.3 mV at tt, 8 MHz (open)
+   * - C6
+     - The level-shifter's spare capacitor takes charge from one virtual ground in the slow mode
+     - serious
+     - not fixed yet
+     - int_offset nominal (run B): -21.3 mV at 2 MHz and -8.9 mV at 8 MHz (open)
+   * - C7
+     - The integrator, cmfb and bias benches do not reach the loop's worst conditions
+     - serious
+     - not fixed yet
+     - none yet
+   * - C8
+     - The pfet charging switch starves the mirror at peak current at ss_cold
+     - serious
+     - not fixed yet
+     - integrator cm_end_mv (run A): 58.9 mV at ss_cold, 8 MHz (open)
+   * - make sim
+     - make sim runs benches of several hours
+     - minor
+     - not fixed yet
+     - none yet
+   * - Older netlists
+     - run C used the first K1 and quantizer
+     - minor
+     - every figure of the README is rerun on the current netlists
+     - README results table
+   * - CI time
+     - 57 minutes with mod_dc cut at 15 minutes
+     - minor
+     - mod_dc runs to its end in CI
+     - CI time in the README: CI_RESULT
+   * - Loop check
+     - at u = 0 the codes alternate between +1 and -1
+     - minor
+     - not built yet (make loop)
+     - none yet

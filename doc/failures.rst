@@ -39,8 +39,9 @@ Flip-flop missed K1's edge at coarse time steps
 With a maximum step of 1 ns, or a relative tolerance of 3e-4, some int1 transfers at tt did not end at
 K1's decision: k1 rose, but xfer_ctl's flip-flop stayed reset and the current ran to the phase end, a
 step error of 50 to 300 mV. Steps of 0.2 ns or less agree with a 0.05 ns reference within about 1 mV.
-The benches therefore limit the step to 0.1 to 0.25 ns at 8 MHz and 0.2 to 0.5 ns at 2 MHz, and the
-post scripts count the transfers in which K1 decided (crossed) so that a miss shows.
+The benches then limited the step to 0.1 to 0.25 ns at 8 MHz and 0.2 to 0.5 ns at 2 MHz, and the post
+scripts count the transfers in which K1 decided (crossed) so that a miss shows. The limit hid a circuit
+fault, which the later notes on the simulator's step describe, and the benches no longer set one.
 
 First transfer after a large input jump
 ---------------------------------------
@@ -75,29 +76,72 @@ single gate (Cs2 is only 0.25 pF) and a half-size dummy on the output side are t
 Whole-modulator runs overran their time budget
 ----------------------------------------------
 
-The plan budgeted about 3 s of ngspice time a clock for the whole modulator. The first cut holds about
-600 transistors, of which the standard cells in xfer_ctl and quant are about 260, and costs 10 to 20
-s a clock at a 0.25 ns step limit. The 8 MHz mod_dc run at tt took 73 minutes (signoff sim, tt, spd
-= 1, 0.25 ns), and the 2 MHz run is several times longer. The step limit of mod_dc went to 0.5 ns at
-8 MHz and 1 ns at 2 MHz, which was still over 40 minutes at 8 MHz on a loaded machine. CI gives
-mod_dc 15 minutes, so its rows stay open with the figure measured outside CI, and make sim runs the
-same deck without that limit. The fix in view is leaner logic in xfer_ctl and quant (custom gates in
-place of standard cells) and a step limit tied to the transfers.
+The plan budgeted about 3 s of ngspice time a clock for the whole modulator. The first cut held about
+650 transistors, of which the standard cells in xfer_ctl and quant were about 260, and cost 10 to 20 s
+a clock at a 0.25 ns step limit. The standard cells are now replaced by 26 and 72 transistors of the
+project's own. The tolerances that the decisions need (see above) cost about 1,200 accepted and 500
+rejected timepoints a clock, most of them in the few nanoseconds after each CLK edge, where clkgen's
+inverter chains and RC delays switch one after another: clkgen alone took 718 accepted and 290
+rejected timepoints a clock. Its redesign (NORs on the raw clock, one delay node a phase for both the
+gap and the preset, at most two stages after each trigger) cut its own timepoints by 34 to 39% and the
+whole modulator's by about 19% over 16 clocks at tt (scratch runs). A 410-clock mod_dc run still takes
+over an hour, so the CI run is far over its CPU budget. This is open and listed.
 
 K1 decides at its reset release at ss_cold
 ------------------------------------------
 
-At ss, 1.7 V, -40 C the integrator bench shows K1 deciding 6.7 to 7.3 ns into the transfer, right
-after its reset ends at the close of the preset, while the virtual ground is still far from its
-crossing, and the virtual ground ending about 70 mV from zero. inl_pct reads 31.7% there, and some
-mismatch seeds at tt show the same early decision (int_offset samples of several hundred millivolts).
-It is open and belongs to the corner work: the release of K1's decision stage must not tip the latch
-while the preamplifier is still recovering from the preset.
+At ss, 1.7 V, -40 C the integrator bench shows K1 deciding 6.7 to 7.4 ns into the transfer on the
+large negative steps, right after its reset ends at the close of the preset, while the virtual ground
+is still far from its crossing. With the hold device that early decision now stands for the whole
+phase, and on the other steps the virtual ground ends about 65 mV below zero. inl_pct reads 31.6% at
+8 MHz and 13.5% at 2 MHz there. It is open and belongs to the corner work: the release of K1's decision
+stage must not tip the latch while the preamplifier is still recovering from the preset.
 
 Transfer margin at ss_hot
 -------------------------
 
-At ss, 1.7 V, 85 C the last transfers of the 8 MHz integrator bench end 47 ns into p2, which leaves
-8.5 ns against the 10 ns the row asks. Mvcn1 is in weak inversion at the crossing, so the current at
+At ss, 1.7 V, 85 C the last transfers of the 8 MHz integrator bench end 47 ns into p2, which left
+8.5 ns against the 10 ns the row asks on the first netlists and leaves 7.8 ns on the present ones. Mvcn1 is in weak inversion at the crossing, so the current at
 the same overdrive falls as n kT/q grows. It is open: a larger VCM - Vdcsh at 8 MHz, or a bias for Mth
 that rises with temperature, are the remedies in view.
+
+Transfer end moved with the simulator's step
+--------------------------------------------
+
+With the first K1 and ngspice's default tolerances, a 10 ns step limit and a 0.05 ns limit gave int1
+end states up to 400 mV apart over 18 clocks of the whole modulator at tt and 8 MHz, and the first
+transfer after reset already differed by 22 mV. The decision stage of K1 did not regenerate (its
+cross-coupled pfets were 0.75 of its diode loads), so k1 was a slow edge or a short pulse that the
+edge-triggered flip-flop in xfer_ctl caught or missed, and the step control did not follow those
+nodes: the default chgtol of 1e-14 C is above the charge of a minimum gate, and the default trtol of 7
+let steps of 1 to 2 ns run across a decision. K1's cross pair is now 1.15 times its diode load with a
+hold device that keeps k1 high until the preset, and xfer_ctl ends the transfer with a set-reset latch
+of transistors. These runs were scratch decks of the whole modulator outside the project's benches.
+
+Decisions lost across long steps
+--------------------------------
+
+With trapezoidal integration, trtol = 1 and chgtol = 3e-16, the integrator bench at tt and 2 MHz ended
+7 of 58 transfers with the charging enable low and k1 still low, and K1 rose only tens of nanoseconds
+later or never. The virtual ground ramps slowly near its crossing at 2 MHz, so the step grew to 2.5 ns
+and one step spanned the crossing, and the Newton solution of that step had xfer_ctl's latch set
+while K1's was not. chgtol = 1e-16 did the same, and so did gear with chgtol = 3e-15 or with trtol = 2.
+Gear with chgtol = 1e-15 and trtol = 1 ended every transfer at K1's edge and matched the 0.05 ns
+reference within 0.45 mV on 30 transfers, and it is now the configuration's setting for every bench.
+
+The integrator bench's clear raced the end of p2
+------------------------------------------------
+
+The first gear run of the integrator bench at 2 MHz read one transfer 31 mV away from the 0.05 ns
+reference. The bench cleared Ci from a behavioural source that stepped exactly as CLK rose, which is
+before p2 falls, while the end state is read 1 ns before p2 falls, so the result depended on where the
+step landed. The clear is now a pulse source that starts 5 ns after CLK rises.
+
+Instance multipliers dropped a leaf from the netlist
+----------------------------------------------------
+
+Merging the parallel transmission gates of int1 and int2 into one instance with ``m=2`` made ngspice
+report the level-shifter as an unknown subcircuit, because signoff's cell file holds tgate twice (as a
+listed cell and inside cbsc_core) and ngspice, while expanding a multiplied instance, dropped the
+definition that followed the repeated one. Without the repeat it stopped with "device already
+exists". The parallel instances are back.

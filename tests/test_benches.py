@@ -10,6 +10,7 @@ import cmfb  # noqa: E402
 import int_offset  # noqa: E402
 import integrator  # noqa: E402
 import mod_dc  # noqa: E402
+import steps  # noqa: E402
 
 CASES = Path(__file__).parent / "cases"
 
@@ -80,8 +81,9 @@ def test_record_with_a_missing_column_fails(tmp_path):
 
 # synthetic integrator record
 
-def synthetic_integrator(period=125e-9, delay=2e-9, stop=0.5e-9, cubic=0.0, vdd=1.8, drop=None):
-    """Square p2, k1 rising at a fixed time into each transfer, ce and se falling 'stop' later, and the step as given."""
+def synthetic_integrator(period=125e-9, delay=2e-9, stop=0.5e-9, cubic=0.0, vdd=1.8, drop=None, rise=None):
+    """Square p2, k1 rising at a fixed time into each transfer (as a ramp where rise maps clocks to ramp lengths), ce
+    and se falling 'stop' later, and the step as given."""
     step = 0.05e-9
     warm = integrator.WARM
     time = np.arange(0, (50 + warm) * period, step)
@@ -90,6 +92,9 @@ def synthetic_integrator(period=125e-9, delay=2e-9, stop=0.5e-9, cubic=0.0, vdd=
     p2 = np.where((phase > period / 2 + 2e-9) & (phase < period - 0.5e-9), vdd, 0.0)
     crossing = period / 2 + 2e-9 + 20e-9
     k1 = np.where((phase > crossing + delay) & (p2 > 0), vdd, 0.0)
+    for slow_clock, length in (rise or {}).items():
+        ramp = np.clip((phase - crossing - delay) / length, 0, 1) * vdd
+        k1 = np.where((clock == slow_clock) & (p2 > 0), ramp, k1)
     done = phase > crossing + delay + stop
     ce = np.where((phase > period / 2 + 6e-9) & ~done & (p2 > 0), vdd, 0.0)
     se = np.where((p2 > 0) & ~done, vdd, 0.0)
@@ -128,6 +133,18 @@ def test_integrator_figures_of_a_known_record():
     assert result["dac_mid_mv"] == pytest.approx(0, abs=1e-6)
     assert result["crossed"] == 42
     assert result["transfers"] == 42
+
+
+def test_integrator_k1_rise_is_the_slowest_edge_in_both_orders():
+    early = integrator.figures(*synthetic_integrator(rise={5: 1.0e-9, 40: 0.5e-9}), 1.8, 125e-9)
+    late = integrator.figures(*synthetic_integrator(rise={5: 0.5e-9, 40: 1.0e-9}), 1.8, 125e-9)
+    assert early["k1_rise_ns"] == pytest.approx(0.8, abs=0.06)
+    assert late["k1_rise_ns"] == pytest.approx(0.8, abs=0.06)
+
+
+def test_integrator_k1_rise_of_a_step_is_one_sample():
+    result = integrator.figures(*synthetic_integrator(), 1.8, 125e-9)
+    assert result["k1_rise_ns"] < 0.06
 
 
 def test_integrator_inl_is_referred_to_the_input():
@@ -218,6 +235,75 @@ def test_bitstream_reads_each_clock():
              "inp": np.full_like(time, 0.9), "inn": np.full_like(time, 0.9)}
     codes, _ = mod_dc.bitstream(time, waves, vdd, period)
     assert list(codes) == list(pattern[1:len(codes) + 1])
+
+
+# power
+
+LEVELS = {"vdd": 1.8, "vcm": 0.9, "vrefp": 1.3, "vrefn": 0.5}
+
+
+def supply_currents(time, drawn):
+    return {name: np.full_like(time, -drawn.get(name, 0.0)) for name in LEVELS}
+
+
+def test_power_of_known_supply_currents():
+    time = np.linspace(0, 1e-6, 101)
+    currents = supply_currents(time, {"vdd": 100e-6, "vrefp": 10e-6, "vrefn": -10e-6})
+    power = mod_dc.average_power(time, currents, LEVELS, 0.0)
+    assert power == pytest.approx(1.8 * 100e-6 + 1.3 * 10e-6 - 0.5 * 10e-6)
+
+
+def test_power_counts_only_the_measured_time():
+    time = np.linspace(0, 1e-6, 1001)
+    currents = supply_currents(time, {})
+    currents["vdd"] = np.where(time < 0.5e-6, -1e-3, -100e-6)
+    assert mod_dc.average_power(time, currents, LEVELS, 0.5e-6) == pytest.approx(1.8 * 100e-6, rel=1e-3)
+    assert mod_dc.average_power(time, currents, LEVELS, 0.0) == pytest.approx(1.8 * 550e-6, rel=1e-2)
+
+
+def test_power_after_the_record_fails():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(ValueError):
+        mod_dc.average_power(time, supply_currents(time, {"vdd": 1e-4}), LEVELS, 2e-6)
+
+
+# step independence
+
+def transfer(step, k1=30e-9, ce=30.4e-9):
+    return {"step": step, "k1": k1, "ce": ce}
+
+
+def test_steps_finds_the_largest_difference_referred_to_the_input():
+    free = {1: transfer(0.100), 2: transfer(0.2005), 3: transfer(0.300)}
+    fine = {1: transfer(0.100), 2: transfer(0.200), 3: transfer(0.2998)}
+    result = steps.compare(free, fine)
+    assert result["largest_mv"] == pytest.approx(0.5 / 0.25)
+    assert result["at_clock"] == 2
+    assert result["transfers"] == 3
+
+
+def test_steps_takes_the_worst_in_both_orders_and_keeps_its_sign():
+    one = {1: transfer(0.100), 2: transfer(0.200)}
+    two = {1: transfer(0.101), 2: transfer(0.1995)}
+    assert steps.compare(one, two)["largest_mv"] == pytest.approx(-1.0 / 0.25)
+    assert steps.compare(two, one)["largest_mv"] == pytest.approx(1.0 / 0.25)
+
+
+def test_steps_counts_only_transfers_ended_at_k1():
+    free = {1: transfer(0.1), 2: transfer(0.2, k1=None), 3: transfer(0.3, ce=20e-9), 4: transfer(0.4, ce=40e-9)}
+    result = steps.compare(free, free)
+    assert result["free_at_k1"] == 1
+    assert result["fine_at_k1"] == 1
+
+
+def test_steps_without_shared_transfers_fails():
+    with pytest.raises(ValueError):
+        steps.compare({1: transfer(0.1)}, {2: transfer(0.1)})
+
+
+def test_steps_without_records_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        steps.main(tmp_path)
 
 
 # cmfb settling
