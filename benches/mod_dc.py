@@ -35,12 +35,12 @@ def bitstream(time, waves, vdd, period):
     return decode(qh, ql), inputs
 
 
-def read_bitstream(path, vdd):
-    """v and the input of every clock from a record of the whole modulator, with the clock period."""
-    time, waves = read_record(path, COLUMNS)
+def read_bitstream(path, vdd, more=()):
+    """v and the input of every clock from a record of the whole modulator, with the clock period and the record itself."""
+    time, waves = read_record(path, COLUMNS + list(more))
     period = clock_period(time, waves["clk"], vdd)
     codes, inputs = bitstream(time, waves, vdd, period)
-    return codes, inputs, period
+    return codes, inputs, period, time, waves
 
 
 def average_power(time, currents, levels, start):
@@ -77,10 +77,7 @@ def dc_figures(codes, inputs, levels=3):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     levels = {name: float(os.environ[f"SIGNOFF_{name.upper()}"]) for name in SUPPLIES}
-    path = folder / "mod_dc.txt"
-    time, waves = read_record(path, COLUMNS + SUPPLIES)
-    period = clock_period(time, waves["clk"], levels["vdd"])
-    codes, inputs = bitstream(time, waves, levels["vdd"], period)
+    codes, inputs, period, time, waves = read_bitstream(folder / "mod_dc.txt", levels["vdd"], SUPPLIES)
     for name, value in dc_figures(codes, inputs).items():
         print(f"{name} = {value:.6g}")
     power = average_power(time, waves, levels, RESET_CLOCKS * period)

@@ -39,7 +39,8 @@ cql ql 0 5f
 * no step limit: the events set the step
 .tran 1n {stop} 0 {period}
 
-* device bypass halves the cost of a whole-modulator clock; its effect on the figures is in the README
+* device bypass takes about a third off the cost of a whole-modulator clock; its effect on the figures
+* is in the README
 .option bypass=1
 
 .control

@@ -63,7 +63,7 @@ def plot(spectrum, path, title):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    codes, _, period = read_bitstream(folder / "sine.txt", vdd)
+    codes, _, period, _, _ = read_bitstream(folder / "sine.txt", vdd)
     first = RESET_CLOCKS + SETTLE
     record = codes[first:first + POINTS]
     if len(record) != POINTS:

@@ -30,7 +30,8 @@ xdut inp inn clk spd rst_n qh ql vcm vrefp vrefn vdd 0 dsm
 .save v(clk) v(qh) v(ql) v(inp) v(inn)
 .tran 1n {(2 + settle + points)*period} 0 {period}
 
-* device bypass halves the cost of a whole-modulator clock; its effect on the figures is in the README
+* device bypass takes about a third off the cost of a whole-modulator clock; its effect on the figures
+* is in the README
 .option bypass=1
 
 .control
