@@ -211,9 +211,8 @@ Review of the first cut
        preset; gear with chgtol = 1e-15 and trtol = 1 for every bench in the configuration; no bench
        limits its step
      - make steps (run S): every transfer ends at K1's edge with and without the limit in both
-       modes; the printed figures agree within 0.2 ns of margin and 0.002% of inl_pct, and the
-       largest end-state difference is 1.9 mV input-referred at 8 MHz and 8.4 mV at 2 MHz, both
-       on short-ramp transfers
+       modes; the printed figures agree within 0.33 ns of margin and 0.0012% of inl_pct, and the
+       largest end-state difference is 1.9 mV input-referred at 8 MHz and 8.4 mV at 2 MHz
    * - C3
      - mod_dc ran its transient twice and its power line failed
      - serious
