@@ -17,6 +17,7 @@ xd4 if2 if2 vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=5 nf=1 ad=1.45 as=1.45 pd=10.5
 .control
 set num_threads=1
 run
+rusage all
 meas tran ifinal find i(vm) at=19.5u
 let deviation = abs(i(vm)/ifinal - 1)
 meas tran settled when deviation=0.05 cross=last

@@ -35,6 +35,7 @@ print ron_max_kohm
 
 alter itest dc = 0
 tran 0.1n 1600n 0 1n
+rusage all
 meas tran charge1 integ i(vhold) from=80n to=330n
 meas tran charge2 integ i(vhold) from=480n to=730n
 meas tran charge3 integ i(vhold) from=880n to=1130n
