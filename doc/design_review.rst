@@ -200,7 +200,7 @@ Review of the first cut
      - serious
      - Cross pair at 1.15 times the diode load, output stage widened, and a hold device that pulls
        latch1 to VDD once k1 is high, so K1 decides once and holds until the preset
-     - integrator k1_rise_ns and crossed (run A): k1 rises in 0.078 ns at tt and at most 0.125 ns
+     - integrator k1_rise_ns and crossed (run D): k1 rises in 0.078 ns at tt and at most 0.125 ns
        at any corner, and 42 of 42 transfers cross except 41 at ss_cold and 2 MHz. At ss_cold K1
        still decides as its reset ends on the large steps (open, listed under transfer_inl)
    * - C2
@@ -210,26 +210,30 @@ Review of the first cut
      - xfer_ctl ends the transfer with a set-reset latch of transistors, set by k1 and cleared by the
        preset; gear with chgtol = 1e-15 and trtol = 1 for every bench in the configuration; no bench
        limits its step
-     - make steps (run S): every transfer ends at K1's edge with and without the limit in both
-       modes; the printed figures agree within 0.33 ns of margin and 0.0012% of inl_pct, and the
-       largest end-state difference is 1.9 mV input-referred at 8 MHz and 8.4 mV at 2 MHz
+     - run S: every transfer ends at K1's edge with and without the limit in both modes, the
+       figures agree within 0.33 ns of margin and 0.0024% of inl_pct, and the largest end-state
+       difference is 2.3 mV input-referred at 8 MHz and 10.5 mV at 2 MHz. Only the integrator
+       bench has been compared so far
    * - C3
      - mod_dc ran its transient twice and its power line failed
      - serious
      - mod_dc writes its supply currents and benches/mod_dc.py works out power_mw
-     - mod_dc at tt (run C): C3_RESULT
+     - mod_dc at tt in both modes (run M of the README): one transient each, power_mw 0.80 mW at
+       8 MHz and 0.27 mW at 2 MHz
    * - C4
      - The whole modulator cost 5.8 s of ngspice time a clock
      - serious
      - The standard cells in quant and xfer_ctl are replaced by 72 and 26 transistors of the
        project's own, clkgen is redesigned with fewer stages after each clock edge, and the
        whole-modulator decks set device bypass
-     - rusage in the README's bench cost table: C4_RESULT
+     - rusage over the first 18 clocks of mod_dc at tt and 8 MHz (scratch run): 10.1 s of ngspice
+       time a clock against an aim of 2.5 s, so it is open. Looser tolerances that would reach it
+       break the integrator bench (README, Simulation settings and cost)
    * - C5
      - The DAC middle level is off by 17.6 mV input-referred
      - serious
      - not fixed yet
-     - integrator dac_mid_mv (run A): 34.3 mV at tt, 8 MHz (open)
+     - integrator dac_mid_mv (run D): 34.3 mV at tt, 8 MHz (open)
    * - C6
      - The level-shifter's spare capacitor takes charge from one virtual ground in the slow mode
      - serious
@@ -244,22 +248,26 @@ Review of the first cut
      - The pfet charging switch starves the mirror at peak current at ss_cold
      - serious
      - not fixed yet
-     - integrator cm_end_mv (run A): 58.9 mV at ss_cold, 8 MHz (open)
+     - integrator cm_end_mv (run D): 58.9 mV at ss_cold, 8 MHz (open)
    * - make sim
      - make sim runs benches of several hours
      - minor
      - not fixed yet
      - none yet
    * - Older netlists
-     - run C used the first K1 and quantizer
+     - the first DC run used the first K1 and quantizer
      - minor
      - every figure of the README is rerun on the current netlists
-     - README results table
+     - README results table: every figure but the sine's, which run N made before the clock
+       generator's redesign (open)
    * - CI time
      - 57 minutes with mod_dc cut at 15 minutes
      - minor
      - mod_dc runs to its end in CI
-     - CI time in the README: CI_RESULT
+     - runs C and D of the README: 75 minutes on the CI service with every mod_dc run finished,
+       and 129 minutes and 967 CPU-minutes on 8 cores shared with other runs, with every mod_dc
+       run cut at its 100-minute limit. A mod_dc run alone needs 61 to 66 CPU-minutes (run M), so
+       the budget of 200 CPU-minutes is missed (open)
    * - Loop check
      - at u = 0 the codes alternate between +1 and -1
      - minor

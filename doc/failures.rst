@@ -84,26 +84,40 @@ rejected timepoints a clock, most of them in the few nanoseconds after each CLK 
 inverter chains and RC delays switch one after another: clkgen alone took 718 accepted and 290
 rejected timepoints a clock. Its redesign (NORs on the raw clock, one delay node a phase for both the
 gap and the preset, at most two stages after each trigger) cut its own timepoints by 34 to 39% and the
-whole modulator's by about 19% over 16 clocks at tt (scratch runs). A 410-clock mod_dc run still takes
-over an hour, so the CI run is far over its CPU budget. This is open and listed.
+whole modulator's by about 19% over 16 clocks at tt (scratch runs).
+
+The whole modulator of 468 transistors still costs 10.1 s of ngspice time a clock over its first 18
+clocks at tt and 8 MHz (968 accepted and 413 rejected timepoints and 4,684 Newton iterations a
+clock), and 700 of those timepoints fall within 7.5 ns of a CLK rise or 10 ns of a CLK fall. In CI
+(run D of the README), on 8 cores shared with other runs, every one of the eight mod_dc runs
+reached its 100-minute limit unfinished, and the whole run took 129 minutes and 967 CPU-minutes. The
+CI service finished them within its 75-minute run (run C). Run to their end outside CI, each took 61
+to 66 CPU-minutes (run M). ngspice's default trtol of 7 would halve the cost and a chgtol of 1e-14 nearly so, but with
+either K1 decided in only 15 to 39 of the integrator bench's 42 transfers. In the run with chgtol =
+1e-14 at 2 MHz, xfer_ctl's latch cut the charging enable with k1 still at 0 V in 8 of the 12
+transfers read, on steps of 0.02 to 0.8 ns, where the reference run cuts it with k1 at 1.8 V on
+steps of 8 ps. The cost is open and listed until K1 and the logic that ends a transfer decide the
+same way at the longer steps.
 
 K1 decides at its reset release at ss_cold
 ------------------------------------------
 
 At ss, 1.7 V, -40 C the integrator bench shows K1 deciding 6.7 to 7.4 ns into the transfer on the
-large negative steps, right after its reset ends at the close of the preset, while the virtual ground
-is still far from its crossing. With the hold device that early decision now stands for the whole
-phase, and on the other steps the virtual ground ends about 65 mV below zero. inl_pct reads 31.6% at
-8 MHz and 13.5% at 2 MHz there. It is open and belongs to the corner work: the release of K1's decision
-stage must not tip the latch while the preamplifier is still recovering from the preset.
+large negative steps, right after its reset ends at the close of the preset, while the virtual
+ground is still far from its crossing. With the hold device that early decision now stands for the
+whole phase, and on the other steps the virtual ground ends about 65 mV below zero. inl_pct reads
+34.0% at 8 MHz and 17.6% at 2 MHz there in run D of the README. It is open and belongs to the corner
+work: the release of K1's decision stage must not tip the latch while the preamplifier is still
+recovering from the preset.
 
 Transfer margin at ss_hot
 -------------------------
 
 At ss, 1.7 V, 85 C the last transfers of the 8 MHz integrator bench end 47 ns into p2, which left
-8.5 ns against the 10 ns the row asks on the first netlists and leaves 7.8 ns on the present ones. Mvcn1 is in weak inversion at the crossing, so the current at
-the same overdrive falls as n kT/q grows. It is open: a larger VCM - Vdcsh at 8 MHz, or a bias for Mth
-that rises with temperature, are the remedies in view.
+8.5 ns against the 10 ns the row asks on the first netlists, and 9.06 ns in run D of the README.
+Mvcn1 is in weak inversion at the crossing, so the current at the same overdrive falls as n kT/q
+grows. It is open: a larger VCM - Vdcsh at 8 MHz, or a bias for Mth that rises with temperature, are
+the remedies in view.
 
 Transfer end moved with the simulator's step
 --------------------------------------------

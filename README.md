@@ -22,79 +22,141 @@ The loop is x1[n] = x1[n-1] + c1 (u[n] - v[n]), x2[n+1] = x2[n] + c2 x1[n] - f2 
 v[n+1] = Q(x2[n+1]), with c1 = c2 = 0.25, f2 = 1/16 and quantizer thresholds at +-Vr/32, which gives
 NTF = (1 - z^-1)^2. Full scale is 1.6 Vpp differential with VREFP = 1.3 V and VREFN = 0.5 V.
 
+Every block is a circuit of the project's own on the kit's devices: 468 transistors in all,
+with no standard cell, ideal source, switch or delay inside the IP. QH and QL come straight from the
+quantizer's latches, and SPD drives x and K1's bias directly, until dsm_ctrl is built.
+
 ## Results
 
 All figures are from the transistor schematic, none from an extracted layout or the model. Runs:
 
-- **A**: `signoff sim signoff/dsm.toml integrator cmfb bias tgate int_offset` on the final netlists,
-  at each row's corners (tt, ss_hot, ss_cold, ff_cold) and with the 30 fixed seeds of the offset row.
+- **C**: `.ci/run` of 98b881a on the CI service, which has the same circuits, benches and
+  configuration as this checkout. It took 75 minutes (4477 s) and ran every row at its corners, and
+  every `mod_dc` run finished. Its report prints the failed rows only, so its passed rows have no
+  figure here.
+- **D**: `.ci/run` on a clean clone of d184b20 on 8 cores, with HOME unset, which ends in
+  `signoff run signoff/dsm.toml`. Every row ran at its own corners (tt, ss_hot, ss_cold and ff_cold,
+  in both modes where the row has them), and the offset row with its 30 fixed seeds at tt. Its eight
+  `mod_dc` runs were stopped at the bench's 100-minute limit and gave no figure.
+- **M**: the eight `mod_dc` decks that run D wrote (header, netlist and bench as signoff built
+  them), run by `ngspice -b` to their end on the same 8 cores, and read by `benches/mod_dc.py`.
 - **B**: `signoff sim signoff/dsm.toml int_offset --corner tt --samples 0`, the nominal circuit.
-- **C**: `signoff sim signoff/dsm.toml mod_dc --corner tt --at spd=0,1` on the first netlists, with
-  a 0.25 ns step limit at 8 MHz. Its K1 and its quantizer were their first versions (the quantizer's
-  comparators then had standard-threshold input pairs on one shared tail, where they now have lvt
-  pairs and a separate tail for the reference pair), and every other block is the same as now. The 8 MHz transient took 73 minutes. Its record was then read by
-  `benches/mod_dc.py` by hand, and the power was worked out from the four average currents in its log,
-  because the deck's power line of that day failed and made ngspice start the transient again. The
-  2 MHz run was stopped unfinished.
+- **N**: `make sine` before the clock generator's redesign (f5914f4). The sine has not been run on
+  the present clock generator, whose edges are slower.
+- **S**: run D's integrator records at tt against the same deck with a 0.05 ns step limit (see
+  Simulation settings and cost).
+- **E**: `signoff sim signoff/dsm.toml bias tgate --corner tt`, for the cost of those two benches.
 
 | Figure | Limit | tt, 8 MHz | tt, 2 MHz | Worst corner | Run |
 |---|---|---|---|---|---|
-| Transfer margin (margin_ns) | >= 10 ns (8 MHz), >= 40 ns (2 MHz) | 24.5 ns | 190.6 ns | 8.5 ns at ss_hot, 8 MHz (missed) | A |
-| Transfer nonlinearity (inl_pct, input-referred) | <= 0.1% | 0.160% | 0.156% | 31.7% at ss_cold, 8 MHz (missed) | A |
-| K1 edge to current off and S open (stop_ns) | <= 3 ns | 0.47 ns | 0.48 ns | 0.74 ns at ss_cold, 2 MHz | A |
-| DAC middle-level error (dac_mid_mv, input-referred) | budget 0.5 mV | 17.6 mV | 17.9 mV | not judged | A |
-| Offset, systematic plus 3 sigma (offset_mv) | within +-25 mV | nominal -28.3 mV at 2 MHz and VCM | | 30 seeds: 670 mV (3 sigma), four seeds over 280 mV at 2 MHz; sigma 12 mV at 8 MHz (missed) | B, A |
-| CMFB settling from 0.2 V (settle_cycles) | <= 16 clocks | 10 | | 11 at ss_cold | A |
-| Output common mode (cm_error_mv, stretch) | <= 30 mV | 4.4 mV | | 14.0 mV at ff_cold | A |
-| Bias start-up (start_us) | <= 5 us | 0.045 us | | 0.23 us at ss_cold | A |
-| Switch on-resistance, 0.5 to 1.3 V (ron_max_kohm) | <= 6 kohm | 2.38 kohm | | 5.78 kohm at ss_cold | A |
-| DC error, 128 clocks at -0.5, 0, +0.5 FS (error_pct) | <= 2% FS | 0.39% | not finished | not run | C |
-| DC offset (offset_mv of mod_dc) | | -12.5 mV | | | C |
-| Power from VDD and references (power_mw) | <= 1.5 mW, <= 1.0 mW | 0.94 mW | not finished | | C |
-| Sine, -5 dBFS, 1024 clocks (make sine) | | not finished: 93 CPU minutes into about 1100 clocks | not run | | |
+| Transfer margin (margin_ns) | >= 10 ns (8 MHz), >= 40 ns (2 MHz) | 26.0 ns | 194.1 ns | 9.06 ns at ss_hot, 8 MHz (missed) | D |
+| Transfer nonlinearity (inl_pct, input-referred) | <= 0.1% | 0.153% (missed) | 0.088% | 34.0% at ss_cold, 8 MHz (missed) | D |
+| K1 edge to current off and S open (stop_ns) | <= 3 ns | 0.41 ns | 0.41 ns | 0.56 ns at ss_hot, 2 MHz | D |
+| K1 rise, 10 to 90% (k1_rise_ns) | 0.3 ns at ss_cold (aim) | 0.078 ns | 0.100 ns | 0.125 ns at ss_hot, 2 MHz | D |
+| DAC middle-level error (dac_mid_mv, input-referred) | budget 0.5 mV | 34.3 mV | 33.2 mV | 399 mV at ss_cold, 8 MHz (missed) | D |
+| Offset, systematic plus 3 sigma (offset_mv) | within +-25 mV | nominal -8.9 mV | nominal -21.3 mV | 30 seeds: -64.5 mV, sigma 8.8 to 9.9 mV in each mode and input common mode (missed) | B, D |
+| CMFB settling from 0.2 V (settle_cycles) | <= 16 clocks | 10 | | 11 at ss_hot and ss_cold | D |
+| Output common mode (cm_error_mv, stretch) | <= 30 mV | 15.0 mV | | 21.4 mV at ff_cold | D |
+| Bias start-up (start_us) | <= 5 us | 0.035 us | | 0.23 us at ss_cold | D |
+| Switch on-resistance, 0.5 to 1.3 V (ron_max_kohm) | <= 6 kohm | 2.38 kohm | | 5.78 kohm at ss_cold | D |
+| Switch leakage, 1 pF over 250 ns (leak_mv) | <= 0.1 mV | 0.0002 mV | | 0.0004 mV at ss_hot | D |
+| DC error, 128 clocks at -0.5, 0, +0.5 FS (error_pct) | <= 2% FS | 0.39% | 0.39% | 1.17% at ss_cold, 8 MHz | M, C |
+| Bitstream offset at zero input (offset_mv of mod_dc) | | -6.3 mV | -12.5 mV | -18.8 mV at ss_hot and ss_cold, 2 MHz | M |
+| Power from VDD, VREFP, VREFN and VCM (power_mw) | <= 1.5 mW (8 MHz), <= 1.0 mW (2 MHz) | 0.80 mW | 0.27 mW | | M, C |
+| Sine at -5 dBFS, 1024 clocks: fitted amplitude, SNDR of that record | | -4.98 dBFS, 68.9 dB | -4.96 dBFS, 76.7 dB | | N |
 
-The modulator converts on transistors. Run C gives bitstream means of -0.508, -0.016 and +0.492 for
-inputs of -0.4, 0 and +0.4 V. Every `mod_dc` row is open in CI because a run takes 40 minutes or more
-(see Bench cost), and `signoff/pending` lists each open row with its best figure.
+The modulator converts DC on transistors at every corner in both modes (runs M and C), and a sine at
+tt in both modes (run N). The SNDR of a 1024-clock record is not the specification's figure, which
+comes from the model's 16384-point spectra. The spectra of run N are `doc/sine_8m.png` and
+`doc/sine_2m.png`.
 
-`.ci/run` on a clean clone of this checkout, with HOME unset, ended with `SIGNOFF OPEN` after 57
-minutes. Six of the 23 spec items pass: transfer_margin_2m, transfer_stop, cmfb_settle, bias_startup,
-tgate_ron and tgate_leak. Every other item is on the pending list. Its figures at the four corners are
-those of run A.
+In run C ten of the 24 items passed: transfer_margin_2m, transfer_stop, cmfb_settle, bias_startup,
+dc_error (every corner, both modes), dc_error_tt, power_8m, power_2m, tgate_ron and tgate_leak.
+transfer_margin_8m, transfer_inl and offset missed with the figures above, and the rows of the
+model, dsm_ctrl and its flow have nothing to run yet. The run failed only because `signoff/pending`
+still listed dc_error, which it met, and the row is now off that list.
+
+Run D ended with `SIGNOFF FAIL` after 129 minutes. Every `mod_dc` run reached the bench's 100-minute
+limit with about 98 minutes of CPU time spent, so the four DC and power rows gave no figure. Run D
+shared its 8 cores with up to seven low-priority ngspice runs of other work, and in run M the same
+decks finished in 61 to 66 CPU-minutes each, so run D's times are an upper bound. Its other figures
+are the same as run C's wherever run C printed them.
+
+`signoff/pending` lists every open row with its best figure and every part not built yet. CI prints
+it before `signoff run`.
 
 ## Commands
 
-`make sim` runs the modulator at the typical corner on the three DC levels of the `mod_dc` bench and
-on a -5 dBFS sine. `make test` builds every netlist from its schematic, runs the unit tests of the
-measurement code and then `signoff run` on each configuration in `signoff/`.
+`make sim` runs the modulator at the typical corner at 8 MHz on the three DC levels of the `mod_dc`
+bench and then on a -5 dBFS sine, which takes about four hours of one core. `make test` builds every
+netlist from its schematic, runs the unit tests of the measurement code and then `signoff run` on each
+configuration in `signoff/`. It is the command that `.ci/run` calls.
 
-Other targets: `make sine` (the sine in both modes), `make tgate` (the switch at ss_cold and ff_cold)
-and `make netlist`.
+| Target | Runs |
+|---|---|
+| `make sine` | the sine bench in both modes at tt, with the spectra in `doc/` |
+| `make steps` | the integrator bench without a step limit and with a 0.05 ns limit, both modes at tt, and compares every transfer |
+| `make tgate` | the switch bench at ss_cold and ff_cold |
+| `make netlist` | the leaf netlists from xschem |
 
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on the design machines, which runs the
 benches over the corners and holds every figure to the specification's limits. Only a run whose last
-line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the
-pending list. It also needs ngspice, xschem and the sky130A PDK under `PDK_ROOT`, and Python 3 with
-NumPy, pytest and Matplotlib (installed by `.ci/run`).
+line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every row that failed is on the
+pending list. The project also needs ngspice, xschem, the sky130A PDK under `PDK_ROOT`, make, and
+Python 3 with NumPy, pytest and Matplotlib (installed by `.ci/run`).
 
-## Bench cost
+## Simulation settings and cost
 
-The wall times below were taken on 8 cores shared by 8 to 11 ngspice runs at once, so a run alone
-is faster. One ngspice run uses one thread.
+Every bench runs with `method=gear chgtol=1e-15 trtol=1` and one thread, set once in
+`signoff/dsm.toml`, and no bench limits its time step. The default charge tolerance is larger than
+the charge on a latch's internal node, so with it a decision could change with the step. The
+whole-modulator decks (`mod_dc`, `sine`) also set device bypass, which saves about a third of their
+time and moved no DC figure by more than one code in 128 at tt (mod_dc with and without it, before
+the clock generator's redesign).
 
-| Bench | Clocks | Step limit | Timepoints a clock | Wall time at tt |
-|---|---|---|---|---|
-| integrator, 8 MHz | 60 | 0.1 ns | 1270 | 12 minutes (run A) |
-| integrator, 2 MHz | 60 | 0.2 ns | 2530 | 24 minutes (run A) |
-| int_offset, both modes, one seed | 12 + 12 | 0.25 and 0.5 ns | 560 and 1070 | 2.5 minutes (run A) |
-| cmfb (two int1 copies) | 40 | 0.25 ns | 530 | 12 minutes (run A) |
-| mod_dc, 8 MHz | 410 | 0.25 ns | 545 | 73 minutes (run C) |
-| mod_dc, 2 MHz | 410 | 0.5 ns | not measured | over 2 hours, not finished |
+Run S compares the integrator bench without a step limit (the records of run D at tt) with the same
+deck at a 0.05 ns limit (the `integrator_fine` deck of `make steps`, run by `ngspice -b` to its
+end), through `benches/steps.py`. All 58 transfers ended at K1's edge in both records and both
+modes. margin_ns agreed within 0.33 ns, inl_pct within 0.0024% and dac_mid_mv within 1.7 mV. The
+largest difference of a transfer's end state was 2.3 mV input-referred at 8 MHz (u = -0.3 V, v = +1)
+and 10.5 mV at 2 MHz (u = 0.75 V, v = +1). The fine runs took 495 s (8 MHz, 176,927 accepted
+timepoints) and 1,350 s (2 MHz, 626,816).
 
-CI therefore gives `mod_dc` 15 minutes and leaves its rows open. `make sim` runs the same deck as
-`mod_dc_long` without that limit.
+ngspice's effort at tt in run D, from each deck's `rusage` (one thread, with 8 to 10 runs sharing
+8 cores):
+
+| Bench | Clocks | Accepted timepoints | Rejected | Newton iterations | Timepoints a clock | ngspice time |
+|---|---|---|---|---|---|---|
+| integrator, 8 MHz | 60 | 52,162 | 20,050 | 240,266 | 869 | 437 s (D) |
+| integrator, 2 MHz | 60 | 53,305 | 20,150 | 243,693 | 888 | 456 s (D) |
+| int_offset, one seed, 8 then 2 MHz | 12 + 12 | 9,382 + 9,462 | 3,732 + 3,677 | 44,447 + 44,383 | 785 | 93 + 73 s (D) |
+| cmfb | 40 | 32,354 | 13,075 | 155,368 | 809 | 641 s (D) |
+| bias | 20 us | 4,065 | 31 | 8,489 | | 0.5 s (E) |
+| tgate | 1.6 us | 3,558 | 213 | 10,336 | | 0.1 s (E) |
+| mod_dc, 8 MHz | 410 | 398,351 | 170,058 | 1,923,345 | 972 | 3,901 s (M) |
+| mod_dc, 2 MHz | 410 | 403,838 | 171,906 | 1,957,408 | 985 | 3,928 s (M) |
+| whole modulator, 8 MHz, first 18 clocks | 18 | 17,423 | 7,435 | 84,305 | 968 | 183 s (scratch) |
+| sine, 8 MHz | 1,042 | not recorded | | | | 10,423 s (N) |
+| sine, 2 MHz | 1,042 | not recorded | | | | 10,809 s (N) |
+
+The whole modulator costs about 10 s of ngspice time a clock at tt and 8 MHz, four times the 2.5 s
+that a CI run within its budget needs. Of its 970 accepted timepoints a clock, 700 fall within 7.5
+ns of a CLK rise or 10 ns of a CLK fall, where clkgen, the phase switches, the presets and the
+quantizer switch, and most of the rest during the two transfers. On the same 18 clocks, ngspice's
+default trtol of 7 took 88 s and a chgtol of 1e-14 took 101 s, and without device bypass the run
+took 244 s. The integrator bench shows what the looser tolerances cost: with trtol = 7, chgtol =
+1e-14 or both, K1 decided in only 15 to 39 of its 42 transfers, and inl_pct read 2.8 to 4.7%
+(scratch runs at tt of the decks of run D). K1 and the logic that ends a transfer must decide the
+same way at those steps before the tolerances can be eased, and that is open (`ci_cpu_time` in
+`signoff/pending`).
+
+Run C took 75 minutes of wall time on the CI service, whose CPU time is not reported. Run D took 129
+minutes of wall time and 967 CPU-minutes (58,005 s user, 138 s system) on 8 cores, with the eight
+`mod_dc` runs cut at 100 minutes each. CI allows 120 minutes and the project's budget is 200
+CPU-minutes, so run D misses both, and the CPU budget is open. The `mod_dc` runs alone would need
+about 800 CPU-minutes to finish (run M).
 
 ## Layout of the repository
 
@@ -105,4 +167,4 @@ CI therefore gives `mod_dc` 15 minutes and leaves its rows open. `make sim` runs
 | benches/ | ngspice decks and the Python post scripts that read their records |
 | signoff/ | dsm.toml, the locked dsm.limits.toml, and pending |
 | tests/ | Unit tests of the measurement code |
-| doc/ | design_review.rst, failures.rst |
+| doc/ | design_review.rst, failures.rst, and the spectra of `make sine` |
