@@ -1,6 +1,7 @@
 * bias: start-up of the reference with the supply ramped from 0 in 1 us
 
 .param spd=1
+.param tmax=20u
 vdd vdd 0 pwl(0 0 1u {vdd})
 vspd spd 0 pwl(0 0 1u {spd*vdd})
 xb spd ik1 ik2 if1 if2 vdd 0 bias
@@ -12,7 +13,7 @@ xd2 ik2 ik2 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58
 xd3 if1 if1 vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xd4 if2 if2 vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-.tran 5n 20u
+.tran 5n 20u 0 {tmax}
 
 .control
 set num_threads=1

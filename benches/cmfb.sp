@@ -2,6 +2,7 @@
 
 .param spd=1
 .param period={spd > 0.5 ? 125n : 500n}
+.param tmax={period}
 .include ../spice/int1.spice
 
 vdd vdd 0 {vdd}
@@ -54,7 +55,7 @@ xr2n r2n vcm vdd 0 vdd 0 tgate
 .ic v(xb.vop)={vcm-0.2} v(xb.von)={vcm-0.2} v(xb.vxp)={vcm} v(xb.vxn)={vcm}
 
 .save v(clk) v(p2) v(xa.vop) v(xa.von) v(xb.vop) v(xb.von)
-.tran 0.1n {40*period} 0 {period}
+.tran 0.1n {40*period} 0 {tmax}
 
 .control
 set num_threads=1

@@ -34,7 +34,7 @@ let ron_max_kohm = vecmax(ron) / 1k
 print ron_max_kohm
 
 alter itest dc = 0
-tran 0.1n 1600n 0 1n
+tran 0.1n 1600n 0 1600n
 rusage all
 meas tran charge1 integ i(vhold) from=80n to=330n
 meas tran charge2 integ i(vhold) from=480n to=730n

@@ -212,8 +212,9 @@ Review of the first cut
        limits its step
      - run S: every transfer ends at K1's edge with and without the limit in both modes, the
        figures agree within 0.33 ns of margin and 0.0024% of inl_pct, and the largest end-state
-       difference is 2.3 mV input-referred at 8 MHz and 10.5 mV at 2 MHz. Only the integrator
-       bench has been compared so far
+       difference is 2.3 mV input-referred at 8 MHz and 10.5 mV at 2 MHz. cmfb, bias and tgate
+       agree as well (README, Simulation settings and cost); int_offset, mod_dc and sine are not
+       compared yet
    * - C3
      - mod_dc ran its transient twice and its power line failed
      - serious

@@ -43,9 +43,11 @@ All figures are from the transistor schematic, none from an extracted layout or 
 - **B**: `signoff sim signoff/dsm.toml int_offset --corner tt --samples 0`, the nominal circuit.
 - **N**: `make sine` before the clock generator's redesign (f5914f4). The sine has not been run on
   the present clock generator, whose edges are slower.
-- **S**: run D's integrator records at tt against the same deck with a 0.05 ns step limit (see
+- **S**: the benches without a step limit against the same decks with a 0.05 ns limit, at tt: run
+  D's integrator records against `integrator_fine`, and `make steps`' cmfb and bias runs (see
   Simulation settings and cost).
-- **E**: `signoff sim signoff/dsm.toml bias tgate --corner tt`, for the cost of those two benches.
+- **E**: `signoff sim signoff/dsm.toml bias tgate` at each row's corners, on the decks without the
+  step limits that they had in run D (5 ns for bias, from its print step, and 1 ns for tgate).
 
 | Figure | Limit | tt, 8 MHz | tt, 2 MHz | Worst corner | Run |
 |---|---|---|---|---|---|
@@ -57,9 +59,9 @@ All figures are from the transistor schematic, none from an extracted layout or 
 | Offset, systematic plus 3 sigma (offset_mv) | within +-25 mV | nominal -8.9 mV | nominal -21.3 mV | 30 seeds: -64.5 mV, sigma 8.8 to 9.9 mV in each mode and input common mode (missed) | B, D |
 | CMFB settling from 0.2 V (settle_cycles) | <= 16 clocks | 10 | | 11 at ss_hot and ss_cold | D |
 | Output common mode (cm_error_mv, stretch) | <= 30 mV | 15.0 mV | | 21.4 mV at ff_cold | D |
-| Bias start-up (start_us) | <= 5 us | 0.035 us | | 0.23 us at ss_cold | D |
-| Switch on-resistance, 0.5 to 1.3 V (ron_max_kohm) | <= 6 kohm | 2.38 kohm | | 5.78 kohm at ss_cold | D |
-| Switch leakage, 1 pF over 250 ns (leak_mv) | <= 0.1 mV | 0.0002 mV | | 0.0004 mV at ss_hot | D |
+| Bias start-up (start_us) | <= 5 us | 0.036 us | | 0.23 us at ss_cold | E |
+| Switch on-resistance, 0.5 to 1.3 V (ron_max_kohm) | <= 6 kohm | 2.38 kohm | | 5.78 kohm at ss_cold | E |
+| Switch leakage, 1 pF over 250 ns (leak_mv) | <= 0.1 mV | 0.0002 mV | | 0.0004 mV at ss_hot | E |
 | DC error, 128 clocks at -0.5, 0, +0.5 FS (error_pct) | <= 2% FS | 0.39% | 0.39% | 1.17% at ss_cold, 8 MHz | M, C |
 | Bitstream offset at zero input (offset_mv of mod_dc) | | -6.3 mV | -12.5 mV | -18.8 mV at ss_hot and ss_cold, 2 MHz | M |
 | Power from VDD, VREFP, VREFN and VCM (power_mw) | <= 1.5 mW (8 MHz), <= 1.0 mW (2 MHz) | 0.80 mW | 0.27 mW | | M, C |
@@ -110,7 +112,9 @@ Python 3 with NumPy, pytest and Matplotlib (installed by `.ci/run`).
 ## Simulation settings and cost
 
 Every bench runs with `method=gear chgtol=1e-15 trtol=1` and one thread, set once in
-`signoff/dsm.toml`, and no bench limits its time step. The default charge tolerance is larger than
+`signoff/dsm.toml`. No bench limits its time step below one clock period, and the bias and switch
+benches do not limit it at all. The switch bench sets tighter tolerances of its own for its leakage
+figure. The default charge tolerance is larger than
 the charge on a latch's internal node, so with it a decision could change with the step. The
 whole-modulator decks (`mod_dc`, `sine`) also set device bypass, which saves about a third of their
 time and moved no DC figure by more than one code in 128 at tt (mod_dc with and without it, before
@@ -124,17 +128,24 @@ largest difference of a transfer's end state was 2.3 mV input-referred at 8 MHz 
 and 10.5 mV at 2 MHz (u = 0.75 V, v = +1). The fine runs took 495 s (8 MHz, 176,927 accepted
 timepoints) and 1,350 s (2 MHz, 626,816).
 
-ngspice's effort at tt in run D, from each deck's `rusage` (one thread, with 8 to 10 runs sharing
-8 cores):
+`make steps` also runs the cmfb and bias benches without a limit and at 0.05 ns. At tt cmfb gave 10
+settling clocks and 15.00 mV of common-mode error without a limit against 10 clocks and 14.88 mV at
+0.05 ns, and bias gave a start-up of 0.0359 us (run E) against 0.0344 us. The switch bench gave the
+same leakage to four digits with no limit, a 1 ns limit and a 0.05 ns limit (scratch runs of its deck
+at tt). int_offset, mod_dc and sine have no such comparison yet.
+
+The table gives ngspice's effort at tt from each deck's `rusage`, with one thread, and its last
+column names the run. Runs D and M shared 8 cores among 8 to 12 runs, and the times of run D are
+inflated by that: its cmfb run took 641 s for the same timepoints that took 272 s in run S.
 
 | Bench | Clocks | Accepted timepoints | Rejected | Newton iterations | Timepoints a clock | ngspice time |
 |---|---|---|---|---|---|---|
 | integrator, 8 MHz | 60 | 52,162 | 20,050 | 240,266 | 869 | 437 s (D) |
 | integrator, 2 MHz | 60 | 53,305 | 20,150 | 243,693 | 888 | 456 s (D) |
 | int_offset, one seed, 8 then 2 MHz | 12 + 12 | 9,382 + 9,462 | 3,732 + 3,677 | 44,447 + 44,383 | 785 | 93 + 73 s (D) |
-| cmfb | 40 | 32,354 | 13,075 | 155,368 | 809 | 641 s (D) |
-| bias | 20 us | 4,065 | 31 | 8,489 | | 0.5 s (E) |
-| tgate | 1.6 us | 3,558 | 213 | 10,336 | | 0.1 s (E) |
+| cmfb | 40 | 32,354 | 13,075 | 155,368 | 809 | 272 s (S) |
+| bias | 20 us | 144 | 53 | 627 | | 0.04 s (E) |
+| tgate | 1.6 us | 2,019 | 186 | 7,120 | | 0.06 s (E) |
 | mod_dc, 8 MHz | 410 | 398,351 | 170,058 | 1,923,345 | 972 | 3,901 s (M) |
 | mod_dc, 2 MHz | 410 | 403,838 | 171,906 | 1,957,408 | 985 | 3,928 s (M) |
 | whole modulator, 8 MHz, first 18 clocks | 18 | 17,423 | 7,435 | 84,305 | 968 | 183 s (scratch) |
@@ -144,7 +155,7 @@ ngspice's effort at tt in run D, from each deck's `rusage` (one thread, with 8 t
 The whole modulator costs about 10 s of ngspice time a clock at tt and 8 MHz, four times the 2.5 s
 that a CI run within its budget needs. Of its 970 accepted timepoints a clock, 700 fall within 7.5
 ns of a CLK rise or 10 ns of a CLK fall, where clkgen, the phase switches, the presets and the
-quantizer switch, and most of the rest during the two transfers. On the same 18 clocks, ngspice's
+quantizer act, and most of the rest during the two transfers. On the same 18 clocks, ngspice's
 default trtol of 7 took 88 s and a chgtol of 1e-14 took 101 s, and without device bypass the run
 took 244 s. The integrator bench shows what the looser tolerances cost: with trtol = 7, chgtol =
 1e-14 or both, K1 decided in only 15 to 39 of its 42 transfers, and inl_pct read 2.8 to 4.7%
@@ -155,8 +166,8 @@ same way at those steps before the tolerances can be eased, and that is open (`c
 Run C took 75 minutes of wall time on the CI service, whose CPU time is not reported. Run D took 129
 minutes of wall time and 967 CPU-minutes (58,005 s user, 138 s system) on 8 cores, with the eight
 `mod_dc` runs cut at 100 minutes each. CI allows 120 minutes and the project's budget is 200
-CPU-minutes, so run D misses both, and the CPU budget is open. The `mod_dc` runs alone would need
-about 800 CPU-minutes to finish (run M).
+CPU-minutes, so run D misses both. In run M the eight `mod_dc` runs took 61 to 66 CPU-minutes each,
+about 500 together, so the CPU budget is missed by far and is open.
 
 ## Layout of the repository
 
