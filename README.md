@@ -97,7 +97,7 @@ configuration in `signoff/`. It is the command that `.ci/run` calls.
 | Target | Runs |
 |---|---|
 | `make sine` | the sine bench in both modes at tt, with the spectra in `doc/` |
-| `make steps` | the integrator bench without a step limit and with a 0.05 ns limit, both modes at tt, and compares every transfer |
+| `make steps` | the integrator bench without a step limit and with a 0.05 ns limit in both modes at tt, comparing every transfer, then the cmfb and bias benches the same way at tt |
 | `make tgate` | the switch bench at ss_cold and ff_cold |
 | `make netlist` | the leaf netlists from xschem |
 
@@ -114,11 +114,10 @@ Python 3 with NumPy, pytest and Matplotlib (installed by `.ci/run`).
 Every bench runs with `method=gear chgtol=1e-15 trtol=1` and one thread, set once in
 `signoff/dsm.toml`. No bench limits its time step below one clock period, and the bias and switch
 benches do not limit it at all. The switch bench sets tighter tolerances of its own for its leakage
-figure. The default charge tolerance is larger than
-the charge on a latch's internal node, so with it a decision could change with the step. The
-whole-modulator decks (`mod_dc`, `sine`) also set device bypass, which saves about a third of their
-time and moved no DC figure by more than one code in 128 at tt (mod_dc with and without it, before
-the clock generator's redesign).
+figure. The default charge tolerance is larger than the charge on a latch's internal node, so with
+it a decision could change with the step. The whole-modulator decks (`mod_dc`, `sine`) also set
+device bypass, which saves about a third of their time and moved no DC figure by more than one code
+in 128 at tt (mod_dc with and without it, before the clock generator's redesign).
 
 Run S compares the integrator bench without a step limit (the records of run D at tt) with the same
 deck at a 0.05 ns limit (the `integrator_fine` deck of `make steps`, run by `ngspice -b` to its
