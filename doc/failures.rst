@@ -89,15 +89,15 @@ whole modulator's by about 19% over 16 clocks at tt (scratch runs).
 The whole modulator of 468 transistors still costs 10.1 s of ngspice time a clock over its first 18
 clocks at tt and 8 MHz (968 accepted and 413 rejected timepoints and 4,684 Newton iterations a
 clock), and 700 of those timepoints fall within 7.5 ns of a CLK rise or 10 ns of a CLK fall. In CI
-(run D of the README), on 8 cores shared with other runs, every one of the eight mod_dc runs
-reached its 100-minute limit unfinished, and the whole run took 129 minutes and 967 CPU-minutes. The
-CI service finished them within its 75-minute run (run C). Run to their end outside CI, each took 61
-to 66 CPU-minutes (run M). ngspice's default trtol of 7 would halve the cost and a chgtol of 1e-14 nearly so, but with
-either K1 decided in only 15 to 39 of the integrator bench's 42 transfers. In the run with chgtol =
-1e-14 at 2 MHz, xfer_ctl's latch cut the charging enable with k1 still at 0 V in 8 of the 12
-transfers read, on steps of 0.02 to 0.8 ns, where the reference run cuts it with k1 at 1.8 V on
-steps of 8 ps. The cost is open and listed until K1 and the logic that ends a transfer decide the
-same way at the longer steps.
+(run D of the README), on 8 cores shared with other runs, every one of the eight mod_dc runs reached
+its 100-minute limit unfinished, and the whole run took 129 minutes and 967 CPU-minutes. The CI
+service finished them within its 75-minute run (run C). Run to their end outside CI, each took 61 to
+66 CPU-minutes (run M). ngspice's default trtol of 7 would halve the cost and a chgtol of 1e-14
+nearly so, but with either K1 decided in only 15 to 39 of the integrator bench's 42 transfers. In
+the run with chgtol = 1e-14 at 2 MHz, xfer_ctl's latch cut the charging enable with k1 still at 0 V
+in 8 of the 12 transfers read, on steps of 0.02 to 0.8 ns, where the reference run cuts it with k1
+at 1.8 V on steps of 8 ps. The cost is open and listed until K1 and the logic that ends a transfer
+decide the same way at the longer steps.
 
 K1 decides at its reset release at ss_cold
 ------------------------------------------
