@@ -30,10 +30,11 @@ quantizer's latches, and SPD drives x and K1's bias directly, until dsm_ctrl is 
 
 All figures are from the transistor schematic, none from an extracted layout or the model. Runs:
 
-- **C**: `.ci/run` of 98b881a on the CI service, which has the same circuits, benches and
-  configuration as this checkout. It took 75 minutes (4477 s) and ran every row at its corners, and
-  every `mod_dc` run finished. Its report prints the failed rows only, so its passed rows have no
-  figure here.
+- **C**: `.ci/run` of 98b881a on the CI service, which has the same circuits and rows as this
+  checkout. It took 75 minutes (4477 s) and ran every row at its corners, and every `mod_dc` run
+  finished. Its report prints the failed rows only, so its passed rows have no figure here. Since
+  then the bias and switch benches have lost their step limits (run E) and two reference decks have
+  been added for `make steps`.
 - **D**: `.ci/run` on a clean clone of d184b20 on 8 cores, with HOME unset, which ends in
   `signoff run signoff/dsm.toml`. Every row ran at its own corners (tt, ss_hot, ss_cold and ff_cold,
   in both modes where the row has them), and the offset row with its 30 fixed seeds at tt. Its eight
