@@ -47,14 +47,14 @@ rin ins inn 100
 cip inp 0 10p
 cin inn 0 10p
 
-* feedback level, valid 1.5 ns into p2 until 1 ns before its end
+* feedback level, valid 1.5 ns into p2 until 1 ns before its end. The window is a pulse source, so
+* its edges are breakpoints of the step control, and the level changes only while the window is shut
 .func kv() {floor(time/period) - warm}
 .func vlev(k) {inb(k)*(grb(k) - 1)}
-.func tau() {time - floor(time/period)*period}
-.func win() {min(1, max(0, (tau() - period/2 - 1.5n)/0.5n)) * min(1, max(0, (period - 1n - tau())/0.5n))}
-bdp d1p 0 v = {vdd} * win() * (vlev(kv()) > 0.5 ? 1 : 0)
-bdz d1z 0 v = {vdd} * win() * (abs(vlev(kv())) < 0.5 ? 1 : 0)
-bdm d1m 0 v = {vdd} * win() * (vlev(kv()) < -0.5 ? 1 : 0)
+vwin win 0 pulse(0 1 {period/2 + 1.5n} 0.5n 0.5n {period/2 - 3.5n} {period})
+bdp d1p 0 v = {vdd} * v(win) * (vlev(kv()) > 0.5 ? 1 : 0)
+bdz d1z 0 v = {vdd} * v(win) * (abs(vlev(kv())) < 0.5 ? 1 : 0)
+bdm d1m 0 v = {vdd} * v(win) * (vlev(kv()) < -0.5 ? 1 : 0)
 bdpb d1pb 0 v = {vdd} - v(d1p)
 bdzb d1zb 0 v = {vdd} - v(d1z)
 bdmb d1mb 0 v = {vdd} - v(d1m)

@@ -59,10 +59,11 @@ First review
    * - R7
      - K1 not recovered within the preset ends the next transfer at once
      - serious
-     - K1's decision stage is reset while the preset lasts, and xfer_ctl's flip-flop is reset by the
-       preset
-     - integrator bench: every transfer crossed at every corner, but at ss_cold K1 decides right
-       after its reset ends, so R7 is not closed there
+     - K1's decision stage is reset while the preset lasts, and xfer_ctl's hold node is precharged
+       by the preset
+     - integrator bench: every transfer crossed at every corner. At ss_cold the short transfers end
+       about 2 ns after the preset, 100 mV past the crossing, because their ramp outruns K1, so R7's
+       case is not closed there
    * - R8
      - Charging-pair asymmetry moves the end-of-transfer common mode with the step
      - serious
@@ -198,23 +199,30 @@ Review of the first cut
      - K1's decision stage had no regeneration, so k1 was a 1 to 2 ns pulse or an 8 ns edge after
        each crossing
      - serious
-     - Cross pair at 1.15 times the diode load, output stage widened, and a hold device that pulls
-       latch1 to VDD once k1 is high, so K1 decides once and holds until the preset
-     - integrator k1_rise_ns and crossed (run D): k1 rises in 0.078 ns at tt and at most 0.125 ns
-       at any corner, and 42 of 42 transfers cross except 41 at ss_cold and 2 MHz. At ss_cold K1
-       still decides as its reset ends on the large steps (open, listed under transfer_inl)
+     - First a cross pair at 1.15 times the diode load with a hold device; that left K1 and
+       xfer_ctl's latch with two states for one input, which a long step could flip (Design failures, Bistable decisions
+       flipped within one step). Now the cross pair is 0.85 times the diode load,
+       which multiplies the decision stage's gain about 6.7 times with one state for each input, and
+       the hold device is gone: the decision is held by xfer_ctl's precharged hold node until the
+       preset
+     - integrator k1_rise_ns and crossed (signoff sim on this commit's netlists): k1 rises in 0.140 ns
+       at tt 8 MHz and 0.167 ns at 2 MHz, at most 0.241 ns at any corner, and 42 of 42 transfers
+       cross at every corner in both modes. At ss_cold the short transfers still overshoot by over
+       100 mV because they reach the crossing faster than K1 answers (open, listed under
+       transfer_inl)
    * - C2
      - The transfer's end depended on the step: 41 of 62 codes changed between a 0.5 and a 10 ns
        limit
      - serious
-     - xfer_ctl ends the transfer with a set-reset latch of transistors, set by k1 and cleared by the
-       preset; gear with chgtol = 1e-15 and trtol = 1 for every bench in the configuration; no bench
-       limits its step
-     - run S: every transfer ends at K1's edge with and without the limit in both modes, the
-       figures agree within 0.33 ns of margin and 0.0024% of inl_pct, and the largest end-state
-       difference is 2.3 mV input-referred at 8 MHz and 10.5 mV at 2 MHz. cmfb, bias and tgate
-       agree as well (README, Simulation settings and cost); int_offset, mod_dc and sine are not
-       compared yet
+     - xfer_ctl ends the transfer with a node precharged in the preset and emptied by k1 through
+       two series nfets, with nothing that holds it, so only k1 can set it; gear with chgtol = 1e-15
+       and trtol = 3 for every bench in the configuration; no bench limits its step; the integrator
+       bench's feedback window is a pulse source, so its edges are breakpoints
+     - make steps at tt on this commit: every one of 58 transfers ends at K1's edge with no limit
+       and with 0.05 ns in both modes, and the largest end-state difference is 3.17 mV
+       input-referred at 8 MHz and 1.80 mV at 2 MHz (10.5 mV at 2 MHz on the previous K1); margin_ns
+       agrees within 0.66 ns and inl_pct within 0.012%. int_offset, mod_dc and sine are not compared
+       yet
    * - C3
      - mod_dc ran its transient twice and its power line failed
      - serious

@@ -99,16 +99,21 @@ in 8 of the 12 transfers read, on steps of 0.02 to 0.8 ns, where the reference r
 at 1.8 V on steps of 8 ps. The cost is open and listed until K1 and the logic that ends a transfer
 decide the same way at the longer steps.
 
-K1 decides at its reset release at ss_cold
-------------------------------------------
+Short transfers overshoot at ss_cold
+------------------------------------
 
 At ss, 1.7 V, -40 C the integrator bench shows K1 deciding 6.7 to 7.4 ns into the transfer on the
-large negative steps, right after its reset ends at the close of the preset, while the virtual
-ground is still far from its crossing. With the hold device that early decision now stands for the
-whole phase, and on the other steps the virtual ground ends about 65 mV below zero. inl_pct reads
-34.0% at 8 MHz and 17.6% at 2 MHz there in run D of the README. It is open and belongs to the corner
-work: the release of K1's decision stage must not tip the latch while the preamplifier is still
-recovering from the preset.
+large negative steps, about 2 ns after the preset ends. The first reading was that K1's release
+tipped its latch. A record of the node voltages with the monostable K1 (a scratch run of the bench's
+first 22 clocks at ss_cold, 8 MHz, u = -0.8 V) shows something else: the preset leaves the virtual
+ground only about 400 mV below zero on those steps, the charging current at that distance is large,
+and the virtual ground crosses zero about 0.5 ns after the enable rises, at about 290 mV/ns, against
+about 7 mV/ns on a typical transfer at tt. K1 needs about 1.1 ns at ss_cold, so the virtual ground
+overshoots to about 118 mV, while its common mode rises by about 110 mV because the mirror lags
+Mvcn1 (review finding C8). inl_pct reads 41% at 8 MHz and 19% at 2 MHz at ss_cold (signoff sim of
+the integrator bench on this commit's netlists). It is open and belongs to the corner work: the
+starting current needs a cap, or the preset a larger distance, so that no transfer reaches its
+crossing faster than K1 can answer.
 
 Transfer margin at ss_hot
 -------------------------
@@ -159,3 +164,23 @@ report the level-shifter as an unknown subcircuit, because signoff's cell file h
 listed cell and inside cbsc_core) and ngspice, while expanding a multiplied instance, dropped the
 definition that followed the repeated one. Without the repeat it stopped with "device already
 exists". The parallel instances are back.
+
+Bistable decisions flipped within one step
+------------------------------------------
+
+With K1's cross pair at 1.15 times its diode load and its hold device, and xfer_ctl's set-reset
+latch, ngspice's default trtol of 7 put int1's end states 15 to 45 mV below those of trtol = 1 in
+the integrator bench at tt and 8 MHz, and trapezoidal integration, reltol = 2e-3 or trtol = 3 moved
+some transfers by about 25 mV while the rest agreed within 0.5 mV (scratch runs of the bench's deck).
+The records showed why: K1's latch nodes crept towards each other for several nanoseconds before
+the crossing, and one step of 0.3 to 0.9 ns landed with K1's latch, its hold and xfer_ctl's latch all
+in their other stable states, 15 to 30 mV of virtual ground before the crossing. Each of those
+stages had two states for the same input, and a step that is long against the loop's own switching
+time (about C V / I, 0.2 ns here) lets the Newton solution of that step settle in either. K1's cross
+pair is now 0.85 times the diode load, which multiplies the stage's gain about 6.7 times and leaves
+it one state for each input, and the hold device is gone. xfer_ctl's latch is replaced by a node
+precharged in the preset and emptied by k1 through two series nfets, with a 34 fF gate capacitor and
+nothing that holds it: its charge can change only through k1, so a long step cannot set it. With
+these, trtol = 3 ends every v = 0 transfer within 0.25 mV (8 MHz) and 0.14 mV (2 MHz) of trtol = 1,
+and trtol = 7 within 2.5 mV and 4.5 mV (scratch runs of the bench's deck with the new netlists,
+before the bench's feedback window became a pulse source).

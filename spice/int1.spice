@@ -51,7 +51,7 @@ xsona von s1n se seb vdd vss tgate
 xsonb von s1n se seb vdd vss tgate
 
 xcore vxp vxn vop von vcm vrefp vrefn pre2 ce ceb le leb p2 p2b p1 p1b spd spdb k1 ik ibf vdd vss cbsc_core
-xctl k1 pre2 en2 p2 done ce ceb se seb le leb vdd vss xfer_ctl
+xctl k1 pre2 en2 p2 ce ceb se seb le leb vdd vss xfer_ctl
 
 * wire estimates
 cwxp vxp vss 20f

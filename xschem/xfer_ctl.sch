@@ -8,7 +8,6 @@ C {ipin.sym} -400 0 0 0 {name=p1 lab=k1}
 C {ipin.sym} -400 50 0 0 {name=p2 lab=pre}
 C {ipin.sym} -400 100 0 0 {name=p3 lab=en}
 C {ipin.sym} -400 150 0 0 {name=p4 lab=ph}
-C {opin.sym} -300 200 0 0 {name=p5 lab=done}
 C {opin.sym} -300 250 0 0 {name=p6 lab=ce}
 C {opin.sym} -300 300 0 0 {name=p7 lab=ceb}
 C {opin.sym} -300 350 0 0 {name=p8 lab=se}
@@ -18,64 +17,50 @@ C {opin.sym} -300 500 0 0 {name=p11 lab=leb}
 C {iopin.sym} -400 550 0 0 {name=p12 lab=vdd}
 C {iopin.sym} -400 600 0 0 {name=p13 lab=vss}
 
-T {done latch, set by k1 and cleared by the preset} 0 -150 0 0 0.3 0.3 {}
+T {hold: a precharged node, set high by the preset and emptied by k1. No device holds it, so it has one state for each k1 and the simulator cannot flip it between steps} 0 -150 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=pre}
-C {lab_pin.sym} 20 30 0 1 {name=l3 lab=dn1}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {series pair, 2x} -60 60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 -30 0 1 {name=h1 lab=vdd}
+C {lab_pin.sym} -20 0 0 0 {name=h2 lab=pre}
+C {lab_pin.sym} 20 30 0 1 {name=h3 lab=preb}
+C {lab_pin.sym} 20 0 0 1 {name=h4 lab=vdd}
+T {preb for the precharge gate} -60 60 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 0 150 0 0 {name=M2 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 120 0 1 {name=l5 lab=dn1}
-C {lab_pin.sym} -20 150 0 0 {name=l6 lab=hold}
-C {lab_pin.sym} 20 180 0 1 {name=l7 lab=done}
-C {lab_pin.sym} 20 150 0 1 {name=l8 lab=vdd}
-T {matches M1} -60 210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 350 0 0 {name=M2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 320 0 1 {name=h5 lab=preb}
+C {lab_pin.sym} -20 350 0 0 {name=h6 lab=pre}
+C {lab_pin.sym} 20 380 0 1 {name=h7 lab=vss}
+C {lab_pin.sym} 20 350 0 1 {name=h8 lab=vss}
+T {half of M1} -60 410 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 0 350 0 0 {name=M3 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 320 0 1 {name=l9 lab=done}
-C {lab_pin.sym} -20 350 0 0 {name=l10 lab=pre}
-C {lab_pin.sym} 20 380 0 1 {name=l11 lab=vss}
-C {lab_pin.sym} 20 350 0 1 {name=l12 lab=vss}
-T {minimum, the preset clears} -60 410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=M3 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 -30 0 1 {name=h9 lab=vdd}
+C {lab_pin.sym} 280 0 0 0 {name=h10 lab=preb}
+C {lab_pin.sym} 320 30 0 1 {name=h11 lab=hold}
+C {lab_pin.sym} 320 0 0 1 {name=h12 lab=vdd}
+T {fills hold and its 40 fF within the preset} 240 60 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 300 350 0 0 {name=M4 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 320 0 1 {name=l13 lab=done}
-C {lab_pin.sym} 280 350 0 0 {name=l14 lab=hold}
-C {lab_pin.sym} 320 380 0 1 {name=l15 lab=vss}
-C {lab_pin.sym} 320 350 0 1 {name=l16 lab=vss}
-T {minimum} 240 410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 350 0 0 {name=M4 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 320 0 1 {name=h13 lab=hold}
+C {lab_pin.sym} 280 350 0 0 {name=h14 lab=k1}
+C {lab_pin.sym} 320 380 0 1 {name=h15 lab=hn}
+C {lab_pin.sym} 320 350 0 1 {name=h16 lab=vss}
+T {series pair with M5: empties hold in about 0.2 ns} 240 410 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=M5 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 -30 0 1 {name=l17 lab=vdd}
-C {lab_pin.sym} 280 0 0 0 {name=l18 lab=k1}
-C {lab_pin.sym} 320 30 0 1 {name=l19 lab=hn1}
-C {lab_pin.sym} 320 0 0 1 {name=l20 lab=vdd}
-T {series pair, 2x} 240 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 500 0 0 {name=M5 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 470 0 1 {name=h17 lab=hn}
+C {lab_pin.sym} 280 500 0 0 {name=h18 lab=k1}
+C {lab_pin.sym} 320 530 0 1 {name=h19 lab=vss}
+C {lab_pin.sym} 320 500 0 1 {name=h20 lab=vss}
+T {matches M4; the stack leaks far less than one device} 240 560 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 300 150 0 0 {name=M6 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 120 0 1 {name=l21 lab=hn1}
-C {lab_pin.sym} 280 150 0 0 {name=l22 lab=done}
-C {lab_pin.sym} 320 180 0 1 {name=l23 lab=hold}
-C {lab_pin.sym} 320 150 0 1 {name=l24 lab=vdd}
-T {matches M5} 240 210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 350 0 0 {name=M6 L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 320 0 1 {name=h21 lab=vss}
+C {lab_pin.sym} 580 350 0 0 {name=h22 lab=hold}
+C {lab_pin.sym} 620 380 0 1 {name=h23 lab=vss}
+C {lab_pin.sym} 620 350 0 1 {name=h24 lab=vss}
+T {gate capacitor, about 34 fF, so leakage moves hold little in a 250 ns phase} 540 410 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 600 350 0 0 {name=M7 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 320 0 1 {name=l25 lab=hold}
-C {lab_pin.sym} 580 350 0 0 {name=l26 lab=k1}
-C {lab_pin.sym} 620 380 0 1 {name=l27 lab=vss}
-C {lab_pin.sym} 620 350 0 1 {name=l28 lab=vss}
-T {minimum, one load on k1} 540 410 0 0 0.2 0.2 {}
-
-C {sky130_fd_pr/nfet_01v8.sym} 900 350 0 0 {name=M8 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 320 0 1 {name=l29 lab=hold}
-C {lab_pin.sym} 880 350 0 0 {name=l30 lab=done}
-C {lab_pin.sym} 920 380 0 1 {name=l31 lab=vss}
-C {lab_pin.sym} 920 350 0 1 {name=l32 lab=vss}
-T {minimum} 840 410 0 0 0.2 0.2 {}
-
-T {hold falls with k1 itself, so le, se and ce turn off without waiting for done} 0 450 0 0 0.2 0.2 {}
+T {hold falls with k1 itself, so le, se and ce turn off within a gate delay of k1's edge} 0 650 0 0 0.2 0.2 {}
 T {level-shifter switch, opens first} 1200 -150 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M9 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l33 lab=vdd}

@@ -12,7 +12,7 @@ C {ipin.sym} -400 200 0 0 {name=p5 lab=ik}
 C {iopin.sym} -400 250 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -400 300 0 0 {name=p7 lab=vss}
 T {preamplifier} 0 -150 0 0 0.4 0.4 {}
-T {decision latch} 900 -150 0 0 0.4 0.4 {}
+T {decision stage} 900 -150 0 0 0.4 0.4 {}
 T {output buffer} 2100 -150 0 0 0.4 0.4 {}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M0 L=0.5 W=10 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
@@ -85,14 +85,14 @@ C {lab_pin.sym} 1180 0 0 0 {name=l39 lab=latch2}
 C {lab_pin.sym} 1220 0 0 1 {name=l40 lab=vdd}
 T {matches M8} 1140 60 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 0 0 0 {name=M10 L=0.35 W=2.3 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 0 0 0 {name=M10 L=0.35 W=1.7 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 1 {name=l41 lab=vdd}
 C {lab_pin.sym} 1520 30 0 1 {name=l42 lab=latch1}
 C {lab_pin.sym} 1480 0 0 0 {name=l43 lab=latch2}
 C {lab_pin.sym} 1520 0 0 1 {name=l44 lab=vdd}
-T {1.15x the diode, so the stage regenerates with under 1 mv of hysteresis} 1440 60 0 0 0.2 0.2 {}
+T {0.85x the diode: the feedback multiplies the stage's gain about 6.7 times and leaves it one state for each input, with no hysteresis} 1440 60 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 0 0 0 {name=M11 L=0.35 W=2.3 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 0 0 0 {name=M11 L=0.35 W=1.7 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 1 {name=l45 lab=vdd}
 C {lab_pin.sym} 1820 30 0 1 {name=l46 lab=latch2}
 C {lab_pin.sym} 1780 0 0 0 {name=l47 lab=latch1}
@@ -161,10 +161,3 @@ C {lab_pin.sym} 2980 500 0 0 {name=l82 lab=drive}
 C {lab_pin.sym} 3020 530 0 1 {name=l83 lab=vss}
 C {lab_pin.sym} 3020 500 0 1 {name=l84 lab=vss}
 T {output inverter} 2940 560 0 0 0.2 0.2 {}
-
-C {sky130_fd_pr/pfet_01v8.sym} 3300 0 0 0 {name=M21 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3320 -30 0 1 {name=l85 lab=vdd}
-C {lab_pin.sym} 3320 30 0 1 {name=l86 lab=latch1}
-C {lab_pin.sym} 3280 0 0 0 {name=l87 lab=drive}
-C {lab_pin.sym} 3320 0 0 1 {name=l88 lab=vdd}
-T {hold: once out is high it pulls latch1 to vdd, so k1 stays high until the preset however the virtual ground moves. M12 overpowers it in the reset.} 3240 60 0 0 0.2 0.2 {}
