@@ -205,7 +205,7 @@ Review of the first cut
        which multiplies the decision stage's gain about 6.7 times with one state for each input, and
        the hold device is gone: the decision is held by xfer_ctl's precharged hold node until the
        preset
-     - integrator k1_rise_ns and crossed (signoff sim on this commit's netlists): k1 rises in 0.140 ns
+     - integrator k1_rise_ns and crossed (run G of the README): k1 rises in 0.140 ns
        at tt 8 MHz and 0.167 ns at 2 MHz, at most 0.241 ns at any corner, and 42 of 42 transfers
        cross at every corner in both modes. At ss_cold the short transfers still overshoot by over
        100 mV because they reach the crossing faster than K1 answers (open, listed under
@@ -227,27 +227,32 @@ Review of the first cut
      - mod_dc ran its transient twice and its power line failed
      - serious
      - mod_dc writes its supply currents and benches/mod_dc.py works out power_mw
-     - mod_dc at tt in both modes (run M of the README): one transient each, power_mw 0.80 mW at
-       8 MHz and 0.27 mW at 2 MHz
+     - mod_dc at every corner in both modes (run G of the README): one transient each, power_mw
+       0.94 mW at 8 MHz and 0.32 mW at 2 MHz at tt
    * - C4
      - The whole modulator cost 5.8 s of ngspice time a clock
      - serious
      - The standard cells in quant and xfer_ctl are replaced by 72 and 26 transistors of the
        project's own, clkgen is redesigned with fewer stages after each clock edge, and the
        whole-modulator decks set device bypass
-     - rusage over the first 18 clocks of mod_dc at tt and 8 MHz (scratch run): 10.1 s of ngspice
-       time a clock against an aim of 2.5 s, so it is open. Looser tolerances that would reach it
-       break the integrator bench (README, Simulation settings and cost)
+     - rusage of mod_dc at tt (run G of the README): 1.43 million Newton iterations at 8 MHz and
+       1.37 million at 2 MHz (3,400 a clock, 25 to 30% fewer than at trtol = 1 on the previous K1),
+       4,972 s and 4,784 s with 8 runs sharing 8 cores, about 12 s a clock against an aim of 2.5 s,
+       so it is open. trtol = 3 became possible with the monostable K1 and the precharged hold node
+       (C1, C2); the rest of the cost is in the edges after each CLK edge (README, Simulation settings
+       and cost)
    * - C5
      - The DAC middle level is off by 17.6 mV input-referred
      - serious
      - not fixed yet
-     - integrator dac_mid_mv (run D): 34.3 mV at tt, 8 MHz (open)
+     - integrator dac_mid_mv (run G of the README): 35.5 mV at tt, 8 MHz, and 404 mV at ss_cold
+       (open)
    * - C6
      - The level-shifter's spare capacitor takes charge from one virtual ground in the slow mode
      - serious
      - not fixed yet
-     - int_offset nominal (run B): -21.3 mV at 2 MHz and -8.9 mV at 8 MHz (open)
+     - int_offset nominal (run F of the README): -25.9 mV at 2 MHz and -13.6 mV at 8 MHz, both at
+       VCM (open)
    * - C7
      - The integrator, cmfb and bias benches do not reach the loop's worst conditions
      - serious
@@ -257,7 +262,8 @@ Review of the first cut
      - The pfet charging switch starves the mirror at peak current at ss_cold
      - serious
      - not fixed yet
-     - integrator cm_end_mv (run D): 58.9 mV at ss_cold, 8 MHz (open)
+     - integrator cm_end_mv (run G of the README): 57.3 mV at ss_cold, 8 MHz, where the virtual
+       ground's common mode also rises about 110 mV as the short transfers start (open)
    * - make sim
      - make sim runs benches of several hours
      - minor
@@ -267,16 +273,16 @@ Review of the first cut
      - the first DC run used the first K1 and quantizer
      - minor
      - every figure of the README is rerun on the current netlists
-     - README results table: every figure but the sine's, which run N made before the clock
-       generator's redesign (open)
+     - README results table (run G): every figure but the sine's, which run N made before the clock
+       generator's redesign and this commit's K1 (open)
    * - CI time
      - 57 minutes with mod_dc cut at 15 minutes
      - minor
      - mod_dc runs to its end in CI
-     - runs C and D of the README: 75 minutes on the CI service with every mod_dc run finished,
-       and 129 minutes and 967 CPU-minutes on 8 cores shared with other runs, with every mod_dc
-       run cut at its 100-minute limit. A mod_dc run alone needs 61 to 66 CPU-minutes (run M), so
-       the budget of 200 CPU-minutes is missed (open)
+     - run G of the README: .ci/run on a clean clone with nothing else running took 108.7 minutes
+       and 778 CPU-minutes on 8 cores and ended SIGNOFF OPEN; the eight mod_dc runs took 78 to 89
+       minutes each. The aims of 60 minutes on 8 cores and 200 CPU-minutes are missed (open), and
+       the CI service's last run of the previous circuits timed out at 120 minutes
    * - Loop check
      - at u = 0 the codes alternate between +1 and -1
      - minor
