@@ -110,8 +110,8 @@ ground only about 400 mV below zero on those steps, the charging current at that
 and the virtual ground crosses zero about 0.5 ns after the enable rises, at about 290 mV/ns, against
 about 7 mV/ns on a typical transfer at tt. K1 needs about 1.1 ns at ss_cold, so the virtual ground
 overshoots to about 118 mV, while its common mode rises by about 110 mV because the mirror lags
-Mvcn1 (review finding C8). inl_pct reads 41% at 8 MHz and 19% at 2 MHz at ss_cold (signoff sim of
-the integrator bench on this commit's netlists). It is open and belongs to the corner work: the
+Mvcn1 (review finding C8). inl_pct reads 41% at 8 MHz and 19% at 2 MHz at ss_cold (run G of the
+README). It is open and belongs to the corner work: the
 starting current needs a cap, or the preset a larger distance, so that no transfer reaches its
 crossing faster than K1 can answer.
 
@@ -146,7 +146,8 @@ later or never. The virtual ground ramps slowly near its crossing at 2 MHz, so t
 and one step spanned the crossing, and the Newton solution of that step had xfer_ctl's latch set
 while K1's was not. chgtol = 1e-16 did the same, and so did gear with chgtol = 3e-15 or with trtol = 2.
 Gear with chgtol = 1e-15 and trtol = 1 ended every transfer at K1's edge and matched the 0.05 ns
-reference within 0.45 mV on 30 transfers, and it is now the configuration's setting for every bench.
+reference within 0.45 mV on 30 transfers, and it was the configuration's setting for every bench
+until K1 and xfer_ctl lost their second state (Bistable decisions flipped within one step).
 
 The integrator bench's clear raced the end of p2
 ------------------------------------------------
