@@ -70,7 +70,8 @@ All figures are from the transistor schematic, none from an extracted layout or 
 Run F is `signoff sim signoff/dsm.toml cmfb int_offset --corner tt --samples 0` on the same netlists
 and settings as run G, which gives int_offset's nominal figure. The nominal offset is worst at
 2 MHz and VCM, where the level-shifter's spare capacitor still takes charge from one side (review
-finding C6), and it grew from -21.3 mV on the previous K1, whose hysteresis moved its threshold.
+finding C6). It grew from -21.3 mV on the previous K1, and the cause of that change has not been
+traced.
 
 The modulator converts DC on transistors at every corner in both modes (run G), and a sine at tt in
 both modes on older netlists (run N). The SNDR of a 1024-clock record is not the specification's
@@ -78,8 +79,8 @@ figure, which comes from the model's 16384-point spectra. The spectra of run N a
 `doc/sine_8m.png` and `doc/sine_2m.png`.
 
 Power at tt rose with this commit's K1 and xfer_ctl, from 0.80 to 0.94 mW at 8 MHz and from 0.27
-to 0.32 mW at 2 MHz (run M against run G). Where the extra current flows has
-not been traced yet. Both stay within their rows.
+to 0.32 mW at 2 MHz (run M against run G). Where the extra current flows has not been traced yet.
+Both stay within their rows.
 
 In run G 11 of the 23 items passed: transfer_margin_8m, transfer_margin_2m, transfer_stop,
 cmfb_settle, bias_startup, dc_error (every corner, both modes), dc_error_tt, power_8m, power_2m,
@@ -122,7 +123,8 @@ Every bench runs with `method=gear chgtol=1e-15 trtol=3` and one thread, set onc
 `signoff/dsm.toml`. No bench limits its time step below one clock period, and the bias and switch
 benches do not limit it at all. The switch bench sets tighter tolerances of its own for its leakage
 figure. The default charge tolerance is larger than the charge on the smallest gates, and with it
-the end states moved by up to 1.6 mV (scratch runs). The whole-modulator decks (`mod_dc`, `sine`)
+the end states moved by up to 1.6 mV at v = 0 and 4.8 mV with a feedback level (scratch runs at
+trtol = 3). The whole-modulator decks (`mod_dc`, `sine`)
 also set device bypass, which saves about a third of their time and moved no DC figure by more than
 one code in 128 at tt (mod_dc with and without it, before the clock generator's redesign).
 
@@ -137,8 +139,8 @@ Run S compares the integrator bench without a step limit with the same deck at a
 
 | Mode | Transfers | Ended at K1's edge, no limit / 0.05 ns | Largest end-state difference, input-referred | margin_ns | inl_pct | dac_mid_mv |
 |---|---|---|---|---|---|---|
-| 8 MHz | 58 | 58 / 58 | 3.17 mV (clock 44, u = -0.65 V, v = -1) | 27.13 / 26.81 | 0.167 / 0.155 | 35.5 / 35.3 |
-| 2 MHz | 58 | 58 / 58 | 1.80 mV (clock 45, u = -0.3 V, v = -1) | 196.0 / 195.3 | 0.0999 / 0.0970 | 31.5 / 31.7 |
+| 8 MHz | 58 | 58 / 58 | 3.17 mV (clock 44, u = -0.65 V, v = +1) | 27.13 / 26.81 | 0.167 / 0.155 | 35.5 / 35.3 |
+| 2 MHz | 58 | 58 / 58 | 1.80 mV (clock 45, u = -0.3 V, v = +1) | 196.0 / 195.3 | 0.0999 / 0.0970 | 31.5 / 31.7 |
 
 On the previous K1 at trtol = 1 the largest differences were 2.3 mV (8 MHz) and 10.5 mV (2 MHz).
 The largest differences are on the transfers with a feedback level, whose ramp is short (the DAC
