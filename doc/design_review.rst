@@ -200,11 +200,11 @@ Review of the first cut
        each crossing
      - serious
      - First a cross pair at 1.15 times the diode load with a hold device; that left K1 and
-       xfer_ctl's latch with two states for one input, which a long step could flip (Design failures, Bistable decisions
-       flipped within one step). Now the cross pair is 0.85 times the diode load,
-       which multiplies the decision stage's gain about 6.7 times with one state for each input, and
-       the hold device is gone: the decision is held by xfer_ctl's precharged hold node until the
-       preset
+       xfer_ctl's latch with two states for one input, which a long step could flip (Design
+       failures, Bistable decisions flipped within one step). Now the cross pair is 0.85 times the
+       diode load, which multiplies the decision stage's gain about 6.7 times with one state for
+       each input, and the hold device is gone: the decision is held by xfer_ctl's precharged hold
+       node until the preset
      - integrator k1_rise_ns and crossed (run G of the README): k1 rises in 0.140 ns
        at tt 8 MHz and 0.167 ns at 2 MHz, at most 0.241 ns at any corner, and 42 of 42 transfers
        cross at every corner in both modes. At ss_cold the short transfers still overshoot by over
@@ -218,7 +218,7 @@ Review of the first cut
        two series nfets, with nothing that holds it, so only k1 can set it; gear with chgtol = 1e-15
        and trtol = 3 for every bench in the configuration; no bench limits its step; the integrator
        bench's feedback window is a pulse source, so its edges are breakpoints
-     - make steps at tt on this commit: every one of 58 transfers ends at K1's edge with no limit
+     - run S of the README (make steps' integrator part at tt): every one of 58 transfers ends at K1's edge with no limit
        and with 0.05 ns in both modes, and the largest end-state difference is 3.17 mV
        input-referred at 8 MHz and 1.80 mV at 2 MHz (10.5 mV at 2 MHz on the previous K1); margin_ns
        agrees within 0.66 ns and inl_pct within 0.012%. int_offset, mod_dc and sine are not compared
