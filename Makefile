@@ -5,7 +5,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/dsm.toml
 PYTHON ?= python3
 
-.PHONY: netlist test unit signoff sim sine tgate steps clean
+.PHONY: netlist test unit signoff sim sine tgate steps loop clean
 
 netlist: $(NETLISTS)
 
@@ -25,9 +25,10 @@ signoff: netlist
 
 test: netlist unit signoff
 
+# the whole modulator at tt, 8 MHz, for 64 clocks at 0.4 V of input, with each clock's codes and states
 sim: netlist
-	signoff sim $(CONFIG) mod_dc --corner tt --at spd=1 --out build/signoff/sim_dc
-	signoff sim $(CONFIG) sine --corner tt --at spd=1 --out build/signoff/sim_sine
+	signoff sim $(CONFIG) loop --corner tt --at spd=1 --at u=0.4 --out build/signoff/sim -j 1
+	cat build/signoff/sim/spec/loop/*/post.log
 
 sine: netlist
 	signoff sim $(CONFIG) sine --corner tt --at spd=0,1 --out build/signoff/sine
@@ -41,6 +42,12 @@ steps: netlist
 	-signoff sim $(CONFIG) cmfb cmfb_fine bias bias_fine --corner tt --out build/signoff/steps_more -j 4
 	grep -H "settle_cycles\|cm_error_mv" build/signoff/steps_more/spec/cmfb/tt/post.log build/signoff/steps_more/spec/cmfb_fine/tt/post.log
 	grep -H "start_us" build/signoff/steps_more/spec/bias/tt/run.log build/signoff/steps_more/spec/bias_fine/tt/run.log
+
+# the whole modulator for 64 clocks at tt in both modes at u = 0 and 0.4 V, each integrator's state
+# against its one-step prediction from the loop equations (benches/loop.py)
+loop: netlist
+	signoff sim $(CONFIG) loop --corner tt --at spd=0,1 --at u=0,0.4 --out build/signoff/loop -j 4
+	grep -H "err_max_mv" build/signoff/loop/spec/loop/*/post.log
 
 tgate: netlist
 	signoff sim $(CONFIG) tgate --corner ss_cold,ff_cold --out build/signoff/tgate

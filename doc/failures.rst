@@ -109,11 +109,51 @@ first 22 clocks at ss_cold, 8 MHz, u = -0.8 V) shows something else: the preset 
 ground only about 400 mV below zero on those steps, the charging current at that distance is large,
 and the virtual ground crosses zero about 0.5 ns after the enable rises, at about 290 mV/ns, against
 about 7 mV/ns on a typical transfer at tt. K1 needs about 1.1 ns at ss_cold, so the virtual ground
-overshoots to about 118 mV, while its common mode rises by about 110 mV because the mirror lags
-Mvcn1 (review finding C8). inl_pct reads 41% at 8 MHz and 19% at 2 MHz at ss_cold (run G of the
-README). It is open and belongs to the corner work: the
-starting current needs a cap, or the preset a larger distance, so that no transfer reaches its
-crossing faster than K1 can answer.
+overshoots to about 118 mV, while its common mode rises by about 110 mV. inl_pct read 41% at 8 MHz
+and 19% at 2 MHz at ss_cold (run G of the README).
+
+Two more scratch records of the bench's first 14 clocks at ss_cold, 8 MHz, separate the causes. With
+K1's reset driven by a pulse that ends 1.5 ns before the charging enable rises, k1 rose at the same
+moment as with its own reset, 1.3 ns after the crossing, so the release is not the cause: K1 itself
+needs that long at ss_cold. The common-mode rise came from the mirror (next note); in the same
+record the level-shifter passed only 0.43 of Vinx's fall to the gates during the first nanosecond of
+the transfer, so the gates were still about 0.2 V above Mth's node at the crossing. With the mirror
+balanced and x = 1.65, inl_pct at ss_cold is 25.8% at 8 MHz and 11.1% at 2 MHz (scratch runs of the
+integrator bench). It stays open: the short transfers still reach the crossing about 0.5 ns after
+the enable, faster than K1 answers at ss_cold. A cap on the starting current, a faster K1 at
+ss_cold, or more of Vinx's move reaching the gates are the remedies in view.
+
+Mirror gate lagged the falling current
+--------------------------------------
+
+With MP1 and MP2 at W = 30 um and L = 1 um, the mirror's gate node carried about 0.5 pF of gate and
+could not follow Mvcn2's current as the level-shifter brought it down during a transfer. Device
+currents recorded in a scratch run of the integrator bench's first 14 clocks at ss_cold, 8 MHz, u =
+-0.8 V, show MP2 sourcing 69 uA into Vop while Mvcn1 sank 37 uA from Von 0.9 ns after the enable
+rose, and 43 against 21 uA 1.4 ns after it. The extra charge on Vop raised the output common mode,
+and the virtual ground's with it, by about 110 mV. The level-shifter senses Vinx alone, so the gates
+stayed high and the current at the crossing stayed large. The same excess ended the long transfers
+sooner, so transfer_margin_8m's 10.29 ns at ss_hot (run G of the README) rested on it. This is
+review finding C8 seen on the falling current.
+
+MP1 and MP2 are now W = 10.5 um, L = 0.35 um: the same W/L and 1/8 of the gate area. In the same
+record MP2 then sources 33 uA against Mvcn1's 31 uA 0.9 ns after the enable. With x left at 1.42 the
+longest 8 MHz transfers no longer ended in time at ss_hot and ss_cold (margin_ns -0.22 and
+-0.21 ns), so CX went from 52 to 110 fF, which makes x 1.65 at 8 MHz. Scratch runs of the integrator
+bench at 8 MHz on the balanced mirror gave, for x = 1.6, 1.65, 1.7 and 1.8, margin_ns at ss_hot of
+8.9, 11.8, 14.4 and 19.0 ns and inl_pct at tt of 0.117, 0.108, 0.124 and 0.154%.
+
+Spare capacitor took charge from Vinx in the slow mode
+------------------------------------------------------
+
+With SPD = 0, CX sat between t1 and Mth's node while t1 moved between VREFN in the preset and Vinx in
+the transfer, so each transfer took CX (Vinx - VREFN) from vxn alone (review finding C6).
+int_offset's nominal figure at 2 MHz and VCM read -25.9 mV (run F of the README) and, with CX
+enlarged to 110 fF for the mirror repair, -50.7 mV (scratch run). Two switches now take CX's top
+plate off t1 and hold it at VREFN in the slow mode, while its bottom plate stays on Mth's node, so
+neither plate moves: the figure is -3.6 mV (a scratch run of int_offset at tt, samples 0, on the
+present netlists). At 8 MHz it moved from -13.6 to -25.0 mV with x = 1.65, whose crossing current
+and overshoot are larger; that part is open.
 
 Transfer margin at ss_hot
 -------------------------
@@ -185,3 +225,20 @@ nothing that holds it: its charge can change only through k1, so a long step can
 these, trtol = 3 ends every v = 0 transfer within 0.25 mV (8 MHz) and 0.14 mV (2 MHz) of trtol = 1,
 and trtol = 7 within 2.5 mV and 4.5 mV (scratch runs of the bench's deck with the new netlists,
 before the bench's feedback window became a pulse source).
+
+Quantizer latch flipped at the CLK edge in the slow mode
+--------------------------------------------------------
+
+The first `make loop` (64 clocks at tt, on the present netlists) showed int2 at 2 MHz off its
+one-step prediction by 56 to 107 mV in 4 of 60 clocks at u = 0.4 V and up to 92 mV at u = 0, where
+the other errors stay within about 15 mV; at 8 MHz no clock showed it. In each of those clocks the
+code read late in phase 2 (QH and QL both high, v = +1) had changed 1.5 ns after the next CLK rise, to
+0 or -1, and int2 took the changed code. A record of the quantizer's nodes (a scratch run of the same
+deck to clock 36) shows the low StrongARM's outputs, latched for 250 ns, swapping within the first
+time step after the CLK edge, 0.1 ns long, which followed a step of 38 ns; the SR latch then took the
+new state. The same deck with a 1 ns step limit kept every code over 33 clocks. So the decision
+changes with the simulator's step, as K1's and xfer_ctl's latches did before (Bistable decisions
+flipped within one step): the StrongARMs stay in their latched, two-state condition through the whole
+of phase 2, which at 2 MHz is long enough for the step to grow past the edge. It is open. A strobe
+that ends a few nanoseconds after the decision, leaving the code to the SR latches, is the repair in
+view; until then the 2 MHz bitstreams of mod_dc and sine carry such clocks.
