@@ -222,7 +222,9 @@ Review of the first cut
        and with 0.05 ns in both modes, and the largest end-state difference is 3.17 mV
        input-referred at 8 MHz and 1.80 mV at 2 MHz (10.5 mV at 2 MHz on the previous K1); margin_ns
        agrees within 0.66 ns and inl_pct within 0.012%. int_offset, mod_dc and sine are not compared
-       yet
+       yet, and make loop found the quantizer's latched comparators swapping state within one step
+       at the CLK edge at 2 MHz (Design failures, "Quantizer latch flipped at the CLK edge in the
+       slow mode"; open)
    * - C3
      - mod_dc ran its transient twice and its power line failed
      - serious
@@ -250,9 +252,12 @@ Review of the first cut
    * - C6
      - The level-shifter's spare capacitor takes charge from one virtual ground in the slow mode
      - serious
-     - not fixed yet
+     - not fixed in the present circuit. Tried in 70c0b9e: two switches take CX's top plate off t1
+       and hold it at VREFN in the slow mode, so neither plate moves; taken back with the mirror
+       repair of C8 because the whole modulator overran its time-out (Design failures, "Spare
+       capacitor takes charge from Vinx in the slow mode")
      - int_offset nominal (run F of the README): -25.9 mV at 2 MHz and -13.6 mV at 8 MHz, both at
-       VCM (open)
+       VCM (open). With the switches (run T): -3.6 mV at 2 MHz and -25.0 mV at 8 MHz
    * - C7
      - The integrator, cmfb and bias benches do not reach the loop's worst conditions
      - serious
@@ -261,14 +266,20 @@ Review of the first cut
    * - C8
      - The pfet charging switch starves the mirror at peak current at ss_cold
      - serious
-     - not fixed yet
+     - not fixed in the present circuit. Node and device records at ss_cold showed the mirror
+       lagging on the falling current: its 0.5 pF gate kept Vop's current up to twice Von's late in
+       a transfer. Tried in 70c0b9e: MP1 and MP2 at W = 10.5 um, L = 0.35 um and x = 1.65 at 8 MHz;
+       taken back because the whole modulator overran its time-out at ff_cold (Design failures,
+       "Mirror gate lagged the falling current")
      - integrator cm_end_mv (run G of the README): 57.3 mV at ss_cold, 8 MHz, where the virtual
-       ground's common mode also rises about 110 mV as the short transfers start (open)
+       ground's common mode also rises about 110 mV as the short transfers start (open). With the
+       repair (run H): 34.0 mV at ss_cold, 8 MHz, and cm_error at most 7.9 mV against 22.0 mV
    * - make sim
      - make sim runs benches of several hours
      - minor
-     - not fixed yet
-     - none yet
+     - make sim runs the loop bench at tt, 8 MHz and 0.4 V for 64 clocks and prints each clock's
+       codes and states
+     - run L of the README (its time is in the Loop check table)
    * - Older netlists
      - the first DC run used the first K1 and quantizer
      - minor
@@ -282,9 +293,18 @@ Review of the first cut
      - run G of the README: .ci/run on a clean clone with nothing else running took 108.7 minutes
        and 778 CPU-minutes on 8 cores and ended SIGNOFF OPEN; the eight mod_dc runs took 78 to 89
        minutes each. The aims of 60 minutes on 8 cores and 200 CPU-minutes are missed (open), and
-       the CI service's last run of the previous circuits timed out at 120 minutes
+       the CI service's last run of the previous circuits timed out at 120 minutes. Run H, with the
+       C6 and C8 repairs, took 115.9 minutes and 819 CPU-minutes and failed when mod_dc at ff_cold,
+       8 MHz ran past its 100-minute time-out, so the repairs wait on C4
    * - Loop check
      - at u = 0 the codes alternate between +1 and -1
      - minor
-     - not built yet (make loop)
-     - none yet
+     - make loop runs the whole modulator for 64 clocks at tt in both modes at u = 0 and 0.4 V, and
+       benches/loop.py sets each state against the loop equations on the clock before
+     - run L of the README: int1's largest one-step error is 10.5 to 14.6 mV and int2's 10.7 and
+       11.8 mV at 8 MHz, against aims of 3 and 5 mV (missed). Int1's error follows the code (-4.8,
+       +2.4 and +9.3 mV for v = +1, 0, -1 at 8 MHz and 0.4 V), the C5 overshoot seen in the loop.
+       At 2 MHz 3 clocks of 120 are off by 41 to 58 mV because the quantizer's code changed at the
+       next CLK edge (Design failures, "Quantizer latch flipped at the CLK edge in the slow mode";
+       open). At u = 0, 25 of 60 codes at 8 MHz and 33 at 2 MHz are +1 or -1 where the equations
+       from reset give 0: the loop works off the integrators' per-clock errors

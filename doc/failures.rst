@@ -118,8 +118,8 @@ moment as with its own reset, 1.3 ns after the crossing, so the release is not t
 needs that long at ss_cold. The common-mode rise came from the mirror (next note); in the same
 record the level-shifter passed only 0.43 of Vinx's fall to the gates during the first nanosecond of
 the transfer, so the gates were still about 0.2 V above Mth's node at the crossing. With the mirror
-balanced and x = 1.65, inl_pct at ss_cold is 25.8% at 8 MHz and 11.1% at 2 MHz (scratch runs of the
-integrator bench). It stays open: the short transfers still reach the crossing about 0.5 ns after
+balanced and x = 1.65 (run H of the README, since taken back), inl_pct at ss_cold read 26.0% at
+8 MHz and 10.9% at 2 MHz. It stays open: the short transfers still reach the crossing about 0.5 ns after
 the enable, faster than K1 answers at ss_cold. A cap on the starting current, a faster K1 at
 ss_cold, or more of Vinx's move reaching the gates are the remedies in view.
 
@@ -136,24 +136,30 @@ stayed high and the current at the crossing stayed large. The same excess ended 
 sooner, so transfer_margin_8m's 10.29 ns at ss_hot (run G of the README) rested on it. This is
 review finding C8 seen on the falling current.
 
-MP1 and MP2 are now W = 10.5 um, L = 0.35 um: the same W/L and 1/8 of the gate area. In the same
-record MP2 then sources 33 uA against Mvcn1's 31 uA 0.9 ns after the enable. With x left at 1.42 the
-longest 8 MHz transfers no longer ended in time at ss_hot and ss_cold (margin_ns -0.22 and
--0.21 ns), so CX went from 52 to 110 fF, which makes x 1.65 at 8 MHz. Scratch runs of the integrator
-bench at 8 MHz on the balanced mirror gave, for x = 1.6, 1.65, 1.7 and 1.8, margin_ns at ss_hot of
-8.9, 11.8, 14.4 and 19.0 ns and inl_pct at tt of 0.117, 0.108, 0.124 and 0.154%.
+The repair tried in 70c0b9e made MP1 and MP2 W = 10.5 um, L = 0.35 um: the same W/L and 1/8 of the
+gate area. In the same record MP2 then sourced 33 uA against Mvcn1's 31 uA 0.9 ns after the enable.
+With x left at 1.42 the longest 8 MHz transfers no longer ended in time at ss_hot and ss_cold
+(margin_ns -0.22 and -0.21 ns), so CX went from 52 to 110 fF, which makes x 1.65 at 8 MHz. Scratch
+runs of the integrator bench at 8 MHz on the balanced mirror gave, for x = 1.6, 1.65, 1.7 and 1.8,
+margin_ns at ss_hot of 8.9, 11.8, 14.4 and 19.0 ns and inl_pct at tt of 0.117, 0.108, 0.124 and
+0.154%. In run H of the README (.ci/run on that commit) inl_pct fell at every corner but ff_cold at
+2 MHz (to 0.117% and 0.081% at tt, 7.7% and 0.135% at ss_hot and 26.0% and 10.9% at ss_cold, at 8
+and 2 MHz), margin_ns at 8 MHz rose to at least 11.79 ns and cm_error fell to 8 mV or less, while
+dac_mid_mv at tt, 8 MHz rose from 35.5 to 42.0 mV; but one whole-modulator run overran its time-out
+("Repaired circuit overran the whole-modulator time-out", below), so the mirror, CX and the switches
+of the next note are back as they were in 09f7485 until the whole modulator costs less.
 
-Spare capacitor took charge from Vinx in the slow mode
-------------------------------------------------------
+Spare capacitor takes charge from Vinx in the slow mode
+-------------------------------------------------------
 
-With SPD = 0, CX sat between t1 and Mth's node while t1 moved between VREFN in the preset and Vinx in
-the transfer, so each transfer took CX (Vinx - VREFN) from vxn alone (review finding C6).
-int_offset's nominal figure at 2 MHz and VCM read -25.9 mV (run F of the README) and, with CX
-enlarged to 110 fF for the mirror repair, -50.7 mV (scratch run). Two switches now take CX's top
-plate off t1 and hold it at VREFN in the slow mode, while its bottom plate stays on Mth's node, so
-neither plate moves: the figure is -3.6 mV (a scratch run of int_offset at tt, samples 0, on the
-present netlists). At 8 MHz it moved from -13.6 to -25.0 mV with x = 1.65, whose crossing current
-and overshoot are larger; that part is open.
+With SPD = 0, CX sits between t1 and Mth's node while t1 moves between VREFN in the preset and Vinx
+in the transfer, so each transfer takes CX (Vinx - VREFN) from vxn alone (review finding C6).
+int_offset's nominal figure at 2 MHz and VCM reads -25.9 mV (run F of the README) and, with CX
+enlarged to 110 fF for the mirror repair, read -50.7 mV (scratch run). The repair tried in 70c0b9e
+added two switches that take CX's top plate off t1 and hold it at VREFN in the slow mode, while its
+bottom plate stays on Mth's node, so neither plate moves: the figure was -3.6 mV (run T of the
+README). At 8 MHz it moved from -13.6 to -25.0 mV with x = 1.65, whose crossing current and
+overshoot are larger. The switches were taken back with the mirror (previous note).
 
 Transfer margin at ss_hot
 -------------------------
@@ -226,19 +232,37 @@ these, trtol = 3 ends every v = 0 transfer within 0.25 mV (8 MHz) and 0.14 mV (2
 and trtol = 7 within 2.5 mV and 4.5 mV (scratch runs of the bench's deck with the new netlists,
 before the bench's feedback window became a pulse source).
 
+Repaired circuit overran the whole-modulator time-out
+-----------------------------------------------------
+
+Run H of the README (.ci/run on a clean clone of 70c0b9e, with the repairs of "Mirror gate lagged
+the falling current" and "Spare capacitor takes charge from Vinx in the slow mode") ended SIGNOFF
+FAIL after 115.9 minutes: mod_dc at ff_cold, 8 MHz had not finished when signoff's 100-minute
+time-out for that bench stopped it, so dc_error had no value there. The seven other mod_dc runs took
+84 to 96 minutes (5,068 to 5,748 s of ngspice time, against 4,706 to 5,360 s in run G), the 2 MHz
+run at ff_cold the longest. So the repaired circuit costs 5 to 10% more a clock, and at ff_cold that
+passes the time-out. The run that overran also began from a false operating point: gmin stepping
+left clkgen's nodes near mid-rail, with 213 mA drawn from VDD and VREFP pulled to 1.06 V, and its
+transient started from there. Both ff_cold runs of run G began the same way (206 mA) and still
+finished in 87 and 89 minutes, so that start is a bench fault of its own (listed), and not alone the
+cause. The repairs are taken back until the whole modulator's cost (review finding C4) leaves room
+for them; CI allows 120 minutes, and run G, on the circuit as it is again, took 108.7.
+
 Quantizer latch flipped at the CLK edge in the slow mode
 --------------------------------------------------------
 
-The first `make loop` (64 clocks at tt, on the present netlists) showed int2 at 2 MHz off its
-one-step prediction by 56 to 107 mV in 4 of 60 clocks at u = 0.4 V and up to 92 mV at u = 0, where
-the other errors stay within about 15 mV; at 8 MHz no clock showed it. In each of those clocks the
-code read late in phase 2 (QH and QL both high, v = +1) had changed 1.5 ns after the next CLK rise, to
-0 or -1, and int2 took the changed code. A record of the quantizer's nodes (a scratch run of the same
-deck to clock 36) shows the low StrongARM's outputs, latched for 250 ns, swapping within the first
-time step after the CLK edge, 0.1 ns long, which followed a step of 38 ns; the SR latch then took the
-new state. The same deck with a 1 ns step limit kept every code over 33 clocks. So the decision
-changes with the simulator's step, as K1's and xfer_ctl's latches did before (Bistable decisions
-flipped within one step): the StrongARMs stay in their latched, two-state condition through the whole
-of phase 2, which at 2 MHz is long enough for the step to grow past the edge. It is open. A strobe
-that ends a few nanoseconds after the decision, leaving the code to the SR latches, is the repair in
-view; until then the 2 MHz bitstreams of mod_dc and sine carry such clocks.
+The first `make loop` (64 clocks at tt, on the netlists of 70c0b9e) showed int2 at 2 MHz off its
+one-step prediction by 56 to 107 mV in 4 of 60 clocks at u = 0.4 V and by 44 to 92 mV in 5 at u = 0,
+where its other errors stay within about 15 mV; at 8 MHz no clock showed it. In each of those clocks
+the code read late in phase 2 had changed 1.5 ns after the next CLK rise (from +1 to 0 or -1 in 7 of
+the 9, from -1 to 0 or +1 in the other 2), and int2 took the changed code. On the present netlists
+(run L of the README) the code changed in 3 clocks at u = 0 and 1 at u = 0.4 V, of which 3 moved
+int2 by 41 to 58 mV. A record of the quantizer's nodes (a scratch run of the 70c0b9e deck to clock
+36) shows the low StrongARM's outputs, latched for 250 ns, swapping within the first time step after
+the CLK edge, 0.1 ns long, which followed a step of 38 ns; the SR latch then took the new state. The
+same deck with a 1 ns step limit kept every code over 33 clocks. So the decision changes with the
+simulator's step, as K1's and xfer_ctl's latches did before (Bistable decisions flipped within one
+step): the StrongARMs stay in their latched, two-state condition through the whole of phase 2, which
+at 2 MHz is long enough for the step to grow past the edge. It is open. A strobe that ends a few
+nanoseconds after the decision, leaving the code to the SR latches, is the repair in view; until
+then the 2 MHz bitstreams of mod_dc and sine carry such clocks.

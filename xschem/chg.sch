@@ -38,18 +38,18 @@ C {lab_pin.sym} 420 110 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 420 80 0 1 {name=l16 lab=vss}
 T {replica of mvcn1} 440 70 0 0 0.2 0.2 {}
 T {source into vop} 800 -320 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -240 0 0 {name=MP1 L=0.35 W=10.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -240 0 0 {name=MP1 L=1 W=30 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -270 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} 780 -240 0 0 {name=l18 lab=pd}
 C {lab_pin.sym} 820 -210 0 1 {name=l19 lab=pd}
 C {lab_pin.sym} 820 -240 0 1 {name=l20 lab=vdd}
-T {mirror diode, short: 1/8 the gate area of the former 30/1 pair, so its gate follows mvcn2 as the current falls} 840 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 -240 0 0 {name=MP2 L=0.35 W=10.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {mirror diode, same length as mvcn} 840 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -240 0 0 {name=MP2 L=1 W=30 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 -270 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} 1080 -240 0 0 {name=l22 lab=pd}
 C {lab_pin.sym} 1120 -210 0 1 {name=l23 lab=n3}
 C {lab_pin.sym} 1120 -240 0 1 {name=l24 lab=vdd}
-T {1:1 mirror, same size as mp1} 1140 -250 0 0 0.2 0.2 {}
+T {1:1 mirror} 1140 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 -100 0 0 {name=MSW3 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 -130 0 1 {name=l25 lab=n3}
 C {lab_pin.sym} 1080 -100 0 0 {name=l26 lab=ceb}

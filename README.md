@@ -43,6 +43,12 @@ All figures are from the transistor schematic, none from an extracted layout or 
   row with its 30 fixed seeds at tt. The figures are read from the run's records and report.
 - **S**: the integrator bench at tt without a step limit and with 0.05 ns, as `make steps` runs it
   (see Simulation settings and cost).
+- **L**: `make loop` on the present netlists (see Loop check).
+- **H**: `.ci/run` on a clean clone of 70c0b9e, which balanced the charging mirror, set x = 1.65 at
+  8 MHz and took CX off t1 in the slow mode, on this machine's 8 cores with nothing else running. It
+  ended SIGNOFF FAIL after 115.9 minutes and 819 CPU-minutes, because mod_dc at ff_cold, 8 MHz ran
+  past its 100-minute time-out, and those repairs were taken back (see Repairs tried). **T** is
+  `signoff sim signoff/dsm.toml int_offset --corner tt --samples 0` on the netlists of run H.
 - **N**: `make sine` on netlists older than the present clock generator and K1 (before f5914f4).
   The sine has not been run since.
 - **M** and **C**: runs on the previous K1, with xfer_ctl's set-reset latch and trtol = 1. M ran the
@@ -92,18 +98,77 @@ fallback. The note is new with this commit: xfer_ctl's hold node, which has no p
 DC while the preset is off, is the one new node of that kind, and the bench's ten warm-up clocks
 precharge it before any measured transfer.
 
+### Repairs tried
+
+Run H tried three repairs together (Design failures, "Mirror gate lagged the falling current",
+"Spare capacitor takes charge from Vinx in the slow mode" and "Repaired circuit overran the
+whole-modulator time-out"). Its figures against run G's on the present circuit:
+
+| Figure | Run G (present circuit) | Run H (repairs tried) |
+|---|---|---|
+| inl_pct, tt, 8 and 2 MHz | 0.167%, 0.0999% | 0.117%, 0.081% |
+| inl_pct, ss_hot, 8 and 2 MHz | 8.86%, 2.68% | 7.74%, 0.135% |
+| inl_pct, ss_cold, 8 and 2 MHz | 41.0%, 19.0% | 26.0%, 10.9% |
+| inl_pct, ff_cold, 8 and 2 MHz | 0.107%, 0.067% | 0.094%, 0.069% |
+| margin_ns, worst at 8 MHz | 10.29 ns (ss_hot) | 11.79 ns (ss_hot) |
+| cm_error_mv, worst corner | 22.0 mV | 7.9 mV |
+| dac_mid_mv, tt, 8 MHz | 35.5 mV | 42.0 mV |
+| int_offset nominal at VCM, 2 and 8 MHz | -25.9, -13.6 mV (run F) | -3.6, -25.0 mV (run T) |
+| offset, 3 sigma of 30 seeds | -72.7 mV | -72.6 mV |
+| dc_error, worst | 0.78% | 0.78% (seven runs; ff_cold, 8 MHz gave none) |
+| power at tt, 8 and 2 MHz | 0.94, 0.32 mW | 0.93, 0.32 mW |
+| mod_dc runs | 78 to 89 minutes | 84 to 96 minutes, and one past 100 |
+
+The repairs lower the nonlinearity and the common-mode error and bring the slow mode's nominal
+offset to -3.6 mV, while the fast mode's grows to -25.0 mV and the DAC middle level worsens. They
+cost 5 to 10% more a clock in the whole modulator, and CI cannot hold that until C4's cost work is
+done.
+
 `signoff/pending` lists every open row with its best figure and every part not built yet. CI prints
 it before `signoff run`.
 
+## Loop check
+
+Run **L** is `make loop` on the present netlists: the whole modulator from reset for 64 clocks at
+tt, in both modes, at u = 0 and 0.4 V, the four runs at once on this machine's 8 cores.
+`benches/loop.py` reads int1's state from int2's sampling capacitor late in phase 2, int2's output
+late in phase 1 and the code late in phase 2, and sets each state against the loop equations applied
+to the measured values of the clock before, with c1 = c2 = 0.25, f2 = 1/16 and Vr = 0.8 V. The first
+two clocks after reset are left out, and 60 are checked.
+
+| Mode, input | int1: largest, mean one-step error | int2: largest, mean | Codes +1 / 0 / -1 | ngspice time |
+|---|---|---|---|---|
+| 8 MHz, u = 0 | 12.6 mV, -1.5 mV | 10.7 mV, +4.7 mV | 12 / 35 / 13 | 821 s |
+| 8 MHz, u = 0.4 V | 10.5 mV, -1.3 mV | 11.8 mV, +5.2 mV | 37 / 17 / 6 | 800 s |
+| 2 MHz, u = 0 | 14.6 mV, -3.8 mV | 58.4 mV, -8.8 mV | 16 / 27 / 17 | 775 s |
+| 2 MHz, u = 0.4 V | 11.7 mV, -3.1 mV | 40.9 mV, -6.1 mV | 34 / 22 / 4 | 760 s |
+
+The aims, 3 mV for int1 and 5 mV for int2 against the quantizer's 25 mV thresholds, are missed.
+Int1's error follows the code: at 8 MHz and u = 0.4 V it averages -4.8 mV in the clocks with
+v = +1, +2.4 mV with v = 0 and +9.3 mV with v = -1 (at u = 0: -9.2, -1.3 and +5.0 mV), about 3.5%
+of the 200 mV DAC step for each level. That is the overshoot's dependence on the length of the ramp
+(review finding C5) seen in the loop. Int2 is off by about +5 mV in every clock at 8 MHz and by
+about -7 mV at 2 MHz. At 2 MHz, 2 clocks at u = 0 and 1 at u = 0.4 V are off by 41 to 58 mV: in
+each, the quantizer's code had changed by 1.5 ns after the next CLK rise, so int2 took another level
+than the bitstream shows (Design failures, "Quantizer latch flipped at the CLK edge in the slow
+mode"). Without those clocks int2's largest error at 2 MHz is 22.0 mV (u = 0) and 21.8 mV
+(u = 0.4 V). At u = 0 the equations from reset give 0 in every clock, while 25 of the 60 codes at
+8 MHz and 33 at 2 MHz are +1 or -1: the loop works off the integrators' per-clock errors.
+
+The same check on the netlists of run H (the repairs tried) gave int1 within 11.8 to 15.8 mV and
+int2 within 12.6 to 13.6 mV at 8 MHz, with 9 code changes at the CLK edge in 120 clocks at 2 MHz.
+
 ## Commands
 
-`make sim` runs the modulator at the typical corner at 8 MHz on the three DC levels of the `mod_dc`
-bench and then on a -5 dBFS sine, which takes about four hours of one core. `make test` builds every
-netlist from its schematic, runs the unit tests of the measurement code and then `signoff run` on each
-configuration in `signoff/`. It is the command that `.ci/run` calls.
+`make sim` runs the whole modulator at the typical corner at 8 MHz for 64 clocks at 0.4 V of input
+and prints each clock's code and integrator states against the loop equations (the loop bench of
+`make loop`, 800 s of ngspice time in run L). `make test` builds every netlist from its schematic,
+runs the unit tests of the measurement code and then `signoff run` on each configuration in
+`signoff/`. It is the command that `.ci/run` calls.
 
 | Target | Runs |
 |---|---|
+| `make loop` | the whole modulator for 64 clocks at tt in both modes at u = 0 and 0.4 V, each integrator's state against its one-step prediction (see Loop check) |
 | `make sine` | the sine bench in both modes at tt, with the spectra in `doc/` |
 | `make steps` | the integrator bench without a step limit and with a 0.05 ns limit in both modes at tt, comparing every transfer, then the cmfb and bias benches the same way at tt |
 | `make tgate` | the switch bench at ss_cold and ff_cold |
@@ -183,7 +248,10 @@ with nothing else running: the benches before mod_dc took 12 to 19 minutes, and 
 runs, which start last, 78 to 89 minutes. CI allows 120 minutes, and the project's aims are 60
 minutes on 8 cores and 200 CPU-minutes, so both aims are missed and run G is within 12 minutes of the
 CI limit on this machine. The CI service ran the previous circuits, whose mod_dc runs took more
-iterations, in 75 minutes (run C), and its last run of them timed out.
+iterations, in 75 minutes (run C), and its last run of them timed out. Run H, on circuits that cost
+5 to 10% more a clock, took 115.9 minutes and 819 CPU-minutes (49,034 s user, 114 s system) and
+failed when mod_dc at ff_cold, 8 MHz ran past its 100-minute time-out: the 2 MHz run at ff_cold
+took 96 minutes there.
 
 ## Layout of the repository
 
