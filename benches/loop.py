@@ -19,6 +19,7 @@ from pathlib import Path
 import numpy as np
 
 from integrator import clock_period, crossings, read_record
+from mod_dc import decode
 
 COLUMNS = ["clk", "qh", "ql", "inp", "inn", "s1p", "s1n", "o2p", "o2n"]
 C1 = 0.25
@@ -27,11 +28,6 @@ F2 = 1 / 16
 RESET_CLOCKS = 2
 # the first clocks after reset are left out: the loop starts from the cleared state there
 SKIP = 2
-
-
-def decode(qh, ql):
-    """Thermometer code to v: 11 is +1, 01 is 0, 00 is -1, and the unused 10 counts as 0."""
-    return np.where(qh & ql, 1, np.where(~qh & ~ql, -1, 0))
 
 
 def samples(time, waves, vdd, period):
