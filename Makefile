@@ -5,7 +5,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/dsm.toml
 PYTHON ?= python3
 
-.PHONY: netlist test unit signoff sim sine tgate steps loop clean
+.PHONY: netlist test unit signoff sim sine tgate steps loop loop_steps mismatch crossings clean
 
 netlist: $(NETLISTS)
 
@@ -48,6 +48,31 @@ steps: netlist
 loop: netlist
 	signoff sim $(CONFIG) loop --corner tt --at spd=0,1 --at u=0,0.4 --out build/signoff/loop -j 4
 	grep -H "err_max_mv" build/signoff/loop/spec/loop/*/post.log
+
+# the loop bench at tt, 8 MHz and 0.4 V with no step limit against a 0.05 ns limit: codes that differ and
+# the largest difference of each integrator's state. signoff sim's status is not kept, as for make steps
+loop_steps: netlist
+	-signoff sim $(CONFIG) loop loop_fine --corner tt --at spd=1 --at u=0.4 --out build/signoff/loop_steps -j 2
+	$(PYTHON) benches/steps.py build/signoff/loop_steps/spec loop
+
+# mod_dc at tt, 8 MHz, nominal and with 5 fixed mismatch seeds (signoff sim runs the nominal deck
+# besides its samples): DC error, offset and power of each
+mismatch: netlist
+	signoff sim $(CONFIG) mod_dc --corner tt --samples 5 --at spd=1 --out build/signoff/mismatch -j 6
+	grep -H "error_pct\|offset_mv\|power_mw" build/signoff/mismatch/spec/mod_dc/*/post.log
+
+# each block's shortest bench at the crossings of signoff/crossings.toml, outside CI. signoff sim
+# exits 1 when a row misses, so its status is not kept; the greps fail on a missing record
+CROSSINGS := ff_hot_low,ss_cold_low_rc,ff_cold_high_rc
+crossings: netlist
+	-signoff sim signoff/crossings.toml tgate bias --corner $(CROSSINGS) --out build/signoff/crossings_a -j 1
+	-signoff sim signoff/crossings.toml cmfb --corner $(CROSSINGS) --out build/signoff/crossings_m -j 3
+	-signoff sim signoff/crossings.toml integrator --corner $(CROSSINGS) --at spd=0,1 --out build/signoff/crossings_b -j 3
+	-signoff sim signoff/crossings.toml loop --corner $(CROSSINGS) --at spd=1 --at u=0.4 --out build/signoff/crossings_c -j 3
+	grep -H "ron_max_kohm\|leak_mv\|start_us" build/signoff/crossings_a/spec/*/*/run.log
+	grep -H "settle_cycles\|cm_error_mv" build/signoff/crossings_m/spec/cmfb/*/post.log
+	grep -H "margin_ns\|inl_pct\|stop_ns\|dac_mid_mv" build/signoff/crossings_b/spec/integrator/*/post.log
+	grep -H "err_max_mv" build/signoff/crossings_c/spec/loop/*/post.log
 
 tgate: netlist
 	signoff sim $(CONFIG) tgate --corner ss_cold,ff_cold --out build/signoff/tgate

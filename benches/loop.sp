@@ -3,6 +3,8 @@
 
 .param period={spd > 0.5 ? 125n : 500n}
 .param clocks=64
+* no step limit unless a wrapper deck sets one
+.param tmax={period}
 .include ../spice/int1.spice
 .include ../spice/int2.spice
 .include ../spice/dsm.spice
@@ -37,10 +39,15 @@ cql ql 0 5f
 .save v(clk) v(qh) v(ql) v(inp) v(inn) v(xdut.s1p) v(xdut.s1n) v(xdut.o2p) v(xdut.o2n)
 
 * no step limit: the events set the step
-.tran 1n {(2 + clocks)*period} 0 {period}
+.tran 1n {(2 + clocks)*period} 0 {tmax}
 
 * device bypass, as in the other whole-modulator decks
 .option bypass=1
+
+* the operating point by source stepping, the supplies ramped up from zero as at power-up: ngspice's
+* dynamic gmin stepping ended at ff_cold on a false point with clkgen's nodes near mid-rail and
+* 210 mA from VDD (design failures, "False operating point at ff_cold")
+.option gminsteps=0
 
 .control
 set num_threads=1

@@ -1,8 +1,12 @@
-"""Step independence of the integrator bench: its record with no step limit against the 0.05 ns reference."""
+"""Step independence of the integrator bench, and of the loop bench with steps.py loop, each record with no
+step limit against its 0.05 ns reference."""
 
 import sys
 from pathlib import Path
 
+import numpy as np
+
+import loop
 from integrator import COLUMNS, GAIN, WARM, clock_index, clock_period, read_record, transfers
 
 STOP_LIMIT = 3e-9
@@ -35,7 +39,57 @@ def compare(free, fine):
     }
 
 
-def main(folder):
+def loop_states(path, vdd):
+    """u, x1, x2 and v of every clock of a loop bench record."""
+    time, waves = read_record(path, loop.COLUMNS)
+    return loop.samples(time, waves, vdd, clock_period(time, waves["clk"], vdd))
+
+
+def compare_loop(free, fine, reference=0.8):
+    """The loop is a chain of integrators, so two records part once a state difference reaches a
+    quantizer threshold and a code differs; from then on only per-clock figures compare. This gives
+    the first clock whose code differs, the largest state differences before it, and each record's
+    largest and mean one-step errors."""
+    count = min(len(free[0]), len(fine[0]))
+    if count <= loop.RESET_CLOCKS + loop.SKIP + 1:
+        raise ValueError("the two loop records share too few clocks")
+    free = [np.asarray(a[:count]) for a in free]
+    fine = [np.asarray(a[:count]) for a in fine]
+    differ = np.flatnonzero(free[3] != fine[3])
+    first = int(differ[0]) if len(differ) else count
+    result = {
+        "clocks": count,
+        "first_code_differs": first if len(differ) else None,
+        "x1_mv": float(np.max(np.abs(free[1][:first] - fine[1][:first]), initial=0.0)) * 1e3,
+        "x2_mv": float(np.max(np.abs(free[2][:first] - fine[2][:first]), initial=0.0)) * 1e3,
+    }
+    for name, states in (("free", free), ("fine", fine)):
+        _, e1, e2 = loop.one_step(*states, reference)
+        result[name] = tuple(1e3 * value for value in (np.max(np.abs(e1)), np.mean(e1), np.max(np.abs(e2)), np.mean(e2)))
+    return result
+
+
+def main_loop(folder):
+    folder = Path(folder)
+    vdd = 1.8
+    runs = sorted(path.parent.name for path in (folder / "loop").glob("*/loop.txt"))
+    if not runs:
+        raise FileNotFoundError(f"no loop record under {folder}")
+    for run in runs:
+        result = compare_loop(loop_states(folder / "loop" / run / "loop.txt", vdd),
+                              loop_states(folder / "loop_fine" / run / "loop.txt", vdd))
+        first = result["first_code_differs"]
+        print(f"{run}: {result['clocks']} clocks, first code that differs at clock "
+              f"{first if first is not None else 'none'}, largest state difference before it {result['x1_mv']:.3f} mV "
+              f"(int1) and {result['x2_mv']:.3f} mV (int2)")
+        for name in ("free", "fine"):
+            print(f"  {name}: one-step error of int1 largest %.3f mV, mean %.3f mV; of int2 largest %.3f mV, "
+                  f"mean %.3f mV" % result[name])
+
+
+def main(folder, part="integrator"):
+    if part == "loop":
+        return main_loop(folder)
     folder = Path(folder)
     vdd = 1.8
     runs = sorted(path.parent.name for path in (folder / "integrator").glob("*/integrator.txt"))

@@ -222,9 +222,13 @@ Review of the first cut
        and with 0.05 ns in both modes, and the largest end-state difference is 3.17 mV
        input-referred at 8 MHz and 1.80 mV at 2 MHz (10.5 mV at 2 MHz on the previous K1); margin_ns
        agrees within 0.66 ns and inl_pct within 0.012%. int_offset, mod_dc and sine are not compared
-       yet, and make loop found the quantizer's latched comparators swapping state within one step
-       at the CLK edge at 2 MHz (Design failures, "Quantizer latch flipped at the CLK edge in the
-       slow mode"; open)
+       yet. make loop found the quantizer's latched comparators swapping state within one step at
+       the CLK edge at 2 MHz (run L: 4 of 248 clocks; Design failures, "Quantizer latch flipped at
+       the CLK edge in the slow mode"). clkgen's strobe is now NOR(p1, CLK, p2), 1.9 ns long, so the
+       comparators are in reset at every edge: run Q (make loop on this commit) finds no code change
+       in phase 1 in 248 clocks. Run R (the loop bench at tt, 8 MHz, 0.4 V with a 0.05 ns limit,
+       against run Q): the one-step figures agree within 0.45 mV; the states differ by at most 3.2 mV
+       until clock 9, where int2 reads 19.5 and 23.6 mV near the 25 mV threshold and the codes part
    * - C3
      - mod_dc ran its transient twice and its power line failed
      - serious
@@ -301,10 +305,10 @@ Review of the first cut
      - minor
      - make loop runs the whole modulator for 64 clocks at tt in both modes at u = 0 and 0.4 V, and
        benches/loop.py sets each state against the loop equations on the clock before
-     - run L of the README: int1's largest one-step error is 10.5 to 14.6 mV and int2's 10.7 and
-       11.8 mV at 8 MHz, against aims of 3 and 5 mV (missed). Int1's error follows the code (-4.8,
-       +2.4 and +9.3 mV for v = +1, 0, -1 at 8 MHz and 0.4 V), the C5 overshoot seen in the loop.
-       At 2 MHz 3 clocks of 120 are off by 41 to 58 mV because the quantizer's code changed at the
-       next CLK edge (Design failures, "Quantizer latch flipped at the CLK edge in the slow mode";
-       open). At u = 0, 25 of 60 codes at 8 MHz and 33 at 2 MHz are +1 or -1 where the equations
-       from reset give 0: the loop works off the integrators' per-clock errors
+     - run Q of the README (this commit): int1's largest one-step error is 7.5 to 14.0 mV and int2's
+       6.1 to 21.9 mV, against aims of 3 and 5 mV (missed). Int1's error follows the code, the C5
+       overshoot seen in the loop. Run L, before the strobe repair, had 3 clocks of 120 at 2 MHz off
+       by 41 to 58 mV because the quantizer's code changed at the next CLK edge; run Q has none
+       (Design failures, "Quantizer latch flipped at the CLK edge in the slow mode"). At u = 0 many
+       codes are +1 or -1 where the equations from reset give 0: the loop works off the
+       integrators' per-clock errors

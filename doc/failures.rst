@@ -262,7 +262,39 @@ int2 by 41 to 58 mV. A record of the quantizer's nodes (a scratch run of the 70c
 the CLK edge, 0.1 ns long, which followed a step of 38 ns; the SR latch then took the new state. The
 same deck with a 1 ns step limit kept every code over 33 clocks. So the decision changes with the
 simulator's step, as K1's and xfer_ctl's latches did before (Bistable decisions flipped within one
-step): the StrongARMs stay in their latched, two-state condition through the whole of phase 2, which
-at 2 MHz is long enough for the step to grow past the edge. It is open. A strobe that ends a few
-nanoseconds after the decision, leaving the code to the SR latches, is the repair in view; until
-then the 2 MHz bitstreams of mod_dc and sine carry such clocks.
+step): the StrongARMs stayed in their latched, two-state condition through the whole of phase 2,
+which at 2 MHz is long enough for the step to grow past the edge.
+
+A first repair, strb = NOR(p1, CLK), put the StrongARMs back in reset 0.6 ns after the CLK rise. It
+did not help: make loop on it gave 4 such clocks at u = 0 and 3 at u = 0.4 V at 2 MHz, with int2 off
+by up to 107 mV. A record of all nodes to clock 36 of the u = 0 run showed both StrongARMs swapping
+state, with the SR latches after them, in one 0.43 ns step that began at the CLK edge, while strb
+was still at 1.78 V; the step after it, 0.57 ns, carried the whole of strb's fall and p2's. A record
+at 8 MHz with the first strobe (strb = NOT p1, a scratch run of 8 clocks) also showed a physical
+hazard: pre1 presets int2's output from about 2.4 ns after the CLK rise, before strb has fallen, and
+in one clock int2's two outputs crossed while strb was still at 1.06 V.
+
+clkgen now makes strb = NOR(p1, CLK, p2), high only in the gap of about 1.9 ns at tt between p1
+going off after the CLK fall and p2 coming on. The StrongARMs decide in its first 0.3 ns, the SR
+latches hold the code from then on, and the comparators are in reset, with one state only, at every
+CLK edge and while pre1 presets int2 (four more transistors). Run Q of the README (make loop on this
+commit) finds no code change in phase 1 in any of the 248 clocks, where run L found 4, and int2's
+largest one-step error at 2 MHz fell from 58.4 and 40.9 mV to 21.9 and 15.0 mV, at the same number
+of Newton iterations within 1%.
+
+False operating point at ff_cold
+--------------------------------
+
+Both ff_cold mod_dc runs of run G, and the 8 MHz one of run H, began their transient from a point
+that no powered circuit holds: clkgen's inverters near mid-rail with CLK at 0 V, and 206 to 213 mA
+drawn from VDD. Run H's ff_cold, 8 MHz deck, run alone with the configuration's ngspice
+initialisation, gives the same point, and the same deck without that initialisation (which sets
+ngspice's HSPICE compatibility mode) gives a sound one, so the point depends on how the solver is
+entered rather than on the circuit; ngspice's dynamic gmin stepping reported success on it. With
+gmin stepping off, ngspice ramps the supplies from zero (source stepping), as a circuit meets them
+at power-up. A scratch check of mod_dc's deck cut to 2 ns, on the netlists of this commit at the
+four corners in both modes: without the option the ff_cold, 2 MHz deck starts at 206 mA, and with it
+every deck starts with clkgen at its rails and 0.21 to 0.66 mA from VDD. Where the two starting
+points differ otherwise, they differ in nodes that the reset clocks set before any measured clock:
+the integrators' capacitor plates and outputs, K1's decision stage and the quantizer's comparators.
+The whole-modulator decks (mod_dc, loop, sine) now set gminsteps = 0.

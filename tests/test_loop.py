@@ -52,3 +52,20 @@ def test_samples_need_enough_clocks():
     waves["clk"] = np.where((time % 1e-6) < 0.5e-6, 1.8, 0.0)
     with pytest.raises(ValueError):
         loop.samples(time, waves, 1.8, 1e-6)
+
+
+def test_loop_step_comparison_finds_the_first_code_that_differs():
+    import steps
+
+    u, x1, x2, v = ideal_loop(0.3, 40)
+    moved = [u, x1 + 0.002, x2.copy(), v.copy()]
+    moved[2][5] -= 0.004
+    moved[3][20] = 0 if moved[3][20] else 1
+    moved[1][25] += 0.5
+    result = steps.compare_loop((u, x1, x2, v), moved, VR)
+    assert result["clocks"] == 40
+    assert result["first_code_differs"] == 20
+    assert result["x1_mv"] == pytest.approx(2.0)
+    assert result["x2_mv"] == pytest.approx(4.0)
+    assert result["free"][0] < 1e-9
+    assert result["fine"][0] > 1.0

@@ -134,9 +134,9 @@ C {lab_pin.sym} 1420 530 0 1 {name=l69 lab=vss}
 C {lab_pin.sym} 1380 500 0 0 {name=l70 lab=p1}
 C {lab_pin.sym} 1420 500 0 1 {name=l71 lab=vss}
 T {300 ff in 0.5 ns} 1440 540 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 400 0 0 {name=MP9 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 400 0 0 {name=MP9 L=0.15 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 370 0 1 {name=l72 lab=vdd}
-C {lab_pin.sym} 1820 430 0 1 {name=l73 lab=strb}
+C {lab_pin.sym} 1820 430 0 1 {name=l73 lab=strb_s}
 C {lab_pin.sym} 1780 400 0 0 {name=l74 lab=p1}
 C {lab_pin.sym} 1820 400 0 1 {name=l75 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 500 0 0 {name=MN9 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -144,7 +144,30 @@ C {lab_pin.sym} 1820 470 0 1 {name=l76 lab=strb}
 C {lab_pin.sym} 1820 530 0 1 {name=l77 lab=vss}
 C {lab_pin.sym} 1780 500 0 0 {name=l78 lab=p1}
 C {lab_pin.sym} 1820 500 0 1 {name=l79 lab=vss}
-T {50 ff, taken after p1 so it trips once p1 is off} 1840 540 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1960 400 0 0 {name=MP9B L=0.15 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1980 370 0 1 {name=l72b lab=strb_s}
+C {lab_pin.sym} 1980 430 0 1 {name=l73b lab=strb_t}
+C {lab_pin.sym} 1940 400 0 0 {name=l74b lab=clk}
+C {lab_pin.sym} 1980 400 0 1 {name=l75b lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1960 500 0 0 {name=MN9B L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1980 470 0 1 {name=l76b lab=strb}
+C {lab_pin.sym} 1980 530 0 1 {name=l77b lab=vss}
+C {lab_pin.sym} 1940 500 0 0 {name=l78b lab=clk}
+C {lab_pin.sym} 1980 500 0 1 {name=l79b lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2120 400 0 0 {name=MP9C L=0.15 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2140 370 0 1 {name=l72c lab=strb_t}
+C {lab_pin.sym} 2140 430 0 1 {name=l73c lab=strb}
+C {lab_pin.sym} 2100 400 0 0 {name=l74c lab=p2}
+C {lab_pin.sym} 2140 400 0 1 {name=l75c lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2120 500 0 0 {name=MN9C L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2140 470 0 1 {name=l76c lab=strb}
+C {lab_pin.sym} 2140 530 0 1 {name=l77c lab=vss}
+C {lab_pin.sym} 2100 500 0 0 {name=l78c lab=p2}
+C {lab_pin.sym} 2140 500 0 1 {name=l79c lab=vss}
+T {strb = NOR(p1, clk, p2), 50 ff: high only in the gap after the CLK fall between p1 off and p2 on,
+about 1.9 ns at tt. The StrongARMs decide in its first 0.3 ns and the SR latches hold the code from
+then on, so neither comparator is latched at a CLK edge or while pre1 presets int2's output, and
+its reset falls together with p2's rise. Three series pfets at three times the old inverter's width.} 1840 540 0 0 0.15 0.15 {}
 
 T {phase 1 preset and enable} 0 800 0 0 0.2 0.2 {}
 T {pre1 is p1 while q1 is still low. en1 waits for pre1 to fall, so the two never overlap whatever the corner.} 0 760 0 0 0.15 0.15 {}

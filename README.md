@@ -22,8 +22,8 @@ The loop is x1[n] = x1[n-1] + c1 (u[n] - v[n]), x2[n+1] = x2[n] + c2 x1[n] - f2 
 v[n+1] = Q(x2[n+1]), with c1 = c2 = 0.25, f2 = 1/16 and quantizer thresholds at +-Vr/32, which gives
 NTF = (1 - z^-1)^2. Full scale is 1.6 Vpp differential with VREFP = 1.3 V and VREFN = 0.5 V.
 
-Every block is a circuit of the project's own on the kit's devices: 462 transistors in all (int1
-143, int2 131, quant 100, clkgen 71, bias 17), with no standard cell, ideal source, switch or delay
+Every block is a circuit of the project's own on the kit's devices: 466 transistors in all (int1
+143, int2 131, quant 100, clkgen 75, bias 17), with no standard cell, ideal source, switch or delay
 inside the IP. QH and QL come straight from the quantizer's latches, and SPD drives x and K1's bias
 directly, until dsm_ctrl is built.
 
@@ -129,48 +129,81 @@ it before `signoff run`.
 
 ## Loop check
 
-Run **L** is `make loop` on the present netlists: the whole modulator from reset for 64 clocks at
+Run **Q** is `make loop` on this commit's netlists: the whole modulator from reset for 64 clocks at
 tt, in both modes, at u = 0 and 0.4 V, the four runs at once on this machine's 8 cores.
 `benches/loop.py` reads int1's state from int2's sampling capacitor late in phase 2, int2's output
 late in phase 1 and the code late in phase 2, and sets each state against the loop equations applied
 to the measured values of the clock before, with c1 = c2 = 0.25, f2 = 1/16 and Vr = 0.8 V. The first
 two clocks after reset are left out, and 60 are checked.
 
-| Mode, input | int1: largest, mean one-step error | int2: largest, mean | Codes +1 / 0 / -1 | ngspice time |
-|---|---|---|---|---|
-| 8 MHz, u = 0 | 12.6 mV, -1.5 mV | 10.7 mV, +4.7 mV | 12 / 35 / 13 | 821 s |
-| 8 MHz, u = 0.4 V | 10.5 mV, -1.3 mV | 11.8 mV, +5.2 mV | 37 / 17 / 6 | 800 s |
-| 2 MHz, u = 0 | 14.6 mV, -3.8 mV | 58.4 mV, -8.8 mV | 16 / 27 / 17 | 775 s |
-| 2 MHz, u = 0.4 V | 11.7 mV, -3.1 mV | 40.9 mV, -6.1 mV | 34 / 22 / 4 | 760 s |
+| Mode, input | int1: largest, mean one-step error | int2: largest, mean | Codes +1 / 0 / -1 | Newton iterations | ngspice time |
+|---|---|---|---|---|---|
+| 8 MHz, u = 0 | 12.6 mV, -1.5 mV | 10.7 mV, +4.7 mV | 12 / 35 / 13 | 232,400 | 601 s |
+| 8 MHz, u = 0.4 V | 9.6 mV, -1.2 mV | 6.0 mV, +4.8 mV | 38 / 14 / 8 | 235,052 | 616 s |
+| 2 MHz, u = 0 | 14.0 mV, -3.4 mV | 21.9 mV, -7.2 mV | 13 / 33 / 14 | 223,005 | 586 s |
+| 2 MHz, u = 0.4 V | 7.5 mV, -3.2 mV | 15.0 mV, -7.9 mV | 34 / 22 / 4 | 223,066 | 586 s |
 
 The aims, 3 mV for int1 and 5 mV for int2 against the quantizer's 25 mV thresholds, are missed.
-Int1's error follows the code: at 8 MHz and u = 0.4 V it averages -4.8 mV in the clocks with
-v = +1, +2.4 mV with v = 0 and +9.3 mV with v = -1 (at u = 0: -9.2, -1.3 and +5.0 mV), about 3.5%
+Int1's error follows the code: at 8 MHz and u = 0.4 V it averages -4.7 mV in the clocks with
+v = +1, +2.5 mV with v = 0 and +9.3 mV with v = -1 (at u = 0: -9.2, -1.3 and +5.0 mV), about 3.5%
 of the 200 mV DAC step for each level. That is the overshoot's dependence on the length of the ramp
 (review finding C5) seen in the loop. Int2 is off by about +5 mV in every clock at 8 MHz and by
-about -7 mV at 2 MHz. At 2 MHz, 2 clocks at u = 0 and 1 at u = 0.4 V are off by 41 to 58 mV: in
-each, the quantizer's code had changed by 1.5 ns after the next CLK rise, so int2 took another level
-than the bitstream shows (Design failures, "Quantizer latch flipped at the CLK edge in the slow
-mode"). Without those clocks int2's largest error at 2 MHz is 22.0 mV (u = 0) and 21.8 mV
-(u = 0.4 V). At u = 0 the equations from reset give 0 in every clock, while 25 of the 60 codes at
-8 MHz and 33 at 2 MHz are +1 or -1: the loop works off the integrators' per-clock errors.
+about -7.5 mV at 2 MHz. At u = 0 the equations from reset give 0 in every clock, while 25 of the 60
+codes at 8 MHz and 27 at 2 MHz are +1 or -1: the loop works off the integrators' per-clock errors.
 
-The same check on the netlists of run H (the repairs tried) gave int1 within 11.8 to 15.8 mV and
-int2 within 12.6 to 13.6 mV at 8 MHz, with 9 code changes at the CLK edge in 120 clocks at 2 MHz.
+Run **L**, the same check on the netlists before this commit, gave int1 10.5 to 12.6 mV and int2
+10.7 and 11.8 mV at 8 MHz, and at 2 MHz int2 was off by 41 to 58 mV in 3 of 120 clocks: in each, the
+quantizer's code had changed in the first nanoseconds after the next CLK rise, so int2 took another
+level than the bitstream shows. Counting every clock whose code changes in phase 1, run L has 3 at u
+= 0 and 1 at u = 0.4 V (2 MHz) and run Q none in its 248 clocks; the strobe repair is in Design
+failures, "Quantizer latch flipped at the CLK edge in the slow mode". Run L took 760 to 821 s and
+222,664 to 233,105 Newton iterations a run, so the repair costs less than 1% more iterations.
+
+## Crossings
+
+Run **X** is `make crossings` on this commit's netlists: each block's shortest bench once at the
+crossings of corners that the specification's ranges allow and its four corners leave out, defined
+in `signoff/crossings.toml` (ss at -40 C and 1.7 V is ss_cold, which CI runs). The loop bench stands
+in for the quantizer and clkgen, at 8 MHz and u = 0.4 V. These runs are outside CI; the rows named
+are the specification's, printed by signoff sim.
+
+| Bench, figure (row) | ff_hot_low: ff, 1.7 V, 85 C, low R and C | ss_cold_low_rc: ss, 1.7 V, -40 C, low R and C | ff_cold_high_rc: ff, 1.9 V, -40 C, high R and C |
+|---|---|---|---|
+| tgate ron_max_kohm (tgate_ron, <= 6) | 2.16 | 5.78 | 1.61 |
+| tgate leak_mv (tgate_leak, <= 0.1) | 0.0047 | 0.0002 | 0.0002 |
+| bias start_us (bias_startup, <= 5) | 0.056 | 0.226 | 0.124 |
+| bias ik_ua | 26.0 | 19.4 | 14.1 |
+| cmfb settle_cycles (cmfb_settle, <= 16) | 11 | 14 | 10 |
+| cmfb cm_error_mv (cm_error, <= 30) | 22.1 | 16.3 | 18.5 |
+| integrator margin_ns, 8 / 2 MHz (>= 10 / 40) | 28.1 / 200.8 | 36.5 / 208.8 | 29.7 / 193.4 |
+| integrator inl_pct, 8 / 2 MHz (transfer_inl, <= 0.1) | 0.129 / 0.092 (missed at 8 MHz) | 34.0 / 19.8 (missed) | 0.097 / 0.055 |
+| integrator stop_ns, 8 / 2 MHz (transfer_stop, <= 3) | 0.56 / 0.56 | 0.67 / 0.67 | 0.42 / 0.43 |
+| integrator dac_mid_mv, 8 / 2 MHz (budget 0.5) | 21.5 / 19.0 | 489 / 280 | -16.2 / -4.3 |
+| loop, 8 MHz, 0.4 V: largest one-step error of int1 / int2 | 10.4 / 7.5 mV | 21.4 / 10.0 mV | 9.8 / 10.5 mV |
+
+Every row that holds at the four corners holds at the crossings. transfer_inl misses where it
+misses at the corners: at ss_cold_low_rc the short transfers break down as at ss_cold, a little
+worse because the smaller capacitors ramp faster against the same slow K1 (listed under
+transfer_inl), and at ff_hot_low, 8 MHz it reads 0.129%, near tt's figure. tgate_ron at
+ss_cold_low_rc equals ss_cold's, 5.78 kohm. At ss_cold_low_rc the loop still converts, with int1 off
+by -10.7 mV on average. The loop runs took 706 to 909 s of ngspice time.
 
 ## Commands
 
 `make sim` runs the whole modulator at the typical corner at 8 MHz for 64 clocks at 0.4 V of input
 and prints each clock's code and integrator states against the loop equations (the loop bench of
-`make loop`, 800 s of ngspice time in run L). `make test` builds every netlist from its schematic,
-runs the unit tests of the measurement code and then `signoff run` on each configuration in
-`signoff/`. It is the command that `.ci/run` calls.
+`make loop`, 616 s of ngspice time in run Q). `make test` builds every netlist from its schematic,
+runs the unit tests of the measurement code and then `signoff run signoff/dsm.toml`. It is the
+command that `.ci/run` calls.
 
 | Target | Runs |
 |---|---|
 | `make loop` | the whole modulator for 64 clocks at tt in both modes at u = 0 and 0.4 V, each integrator's state against its one-step prediction (see Loop check) |
 | `make sine` | the sine bench in both modes at tt, with the spectra in `doc/` |
 | `make steps` | the integrator bench without a step limit and with a 0.05 ns limit in both modes at tt, comparing every transfer, then the cmfb and bias benches the same way at tt |
+| `make loop_steps` | the loop bench at tt, 8 MHz and 0.4 V with no step limit and with a 0.05 ns limit, comparing every clock's code and states |
+| `make mismatch` | mod_dc at tt, 8 MHz, nominal and with 5 fixed mismatch seeds (see Mismatch of the whole modulator) |
+| `make crossings` | each block's shortest bench at the corner crossings of `signoff/crossings.toml` (see Crossings) |
 | `make tgate` | the switch bench at ss_cold and ff_cold |
 | `make netlist` | the leaf netlists from xschem |
 
@@ -189,9 +222,11 @@ Every bench runs with `method=gear chgtol=1e-15 trtol=3` and one thread, set onc
 benches do not limit it at all. The switch bench sets tighter tolerances of its own for its leakage
 figure. The default charge tolerance is larger than the charge on the smallest gates, and with it
 the end states moved by up to 1.6 mV at v = 0 and 4.8 mV with a feedback level (scratch runs at
-trtol = 3). The whole-modulator decks (`mod_dc`, `sine`)
-also set device bypass, which saves about a third of their time and moved no DC figure by more than
-one code in 128 at tt (mod_dc with and without it, before the clock generator's redesign).
+trtol = 3). The whole-modulator decks (`mod_dc`, `loop`, `sine`)
+also set device bypass, which saved about a third of their time and moved no DC figure by more than
+one code in 128 at tt (mod_dc with and without it, before the clock generator's redesign), and
+`gminsteps = 0`, so that their operating point comes from source stepping: ngspice's dynamic gmin
+stepping gave ff_cold a false starting point (Design failures, "False operating point at ff_cold").
 
 Until this commit every bench ran at trtol = 1, because K1's latch and xfer_ctl's latch could land in
 their other state within one longer step (Design failures, "Bistable decisions flipped within one
@@ -215,6 +250,22 @@ by 0.0001% and 0.003%. The fine runs took 670 s (8 MHz, 164,915 accepted timepoi
 benches; that part was last run on the previous K1 at trtol = 1 (cmfb: 10 clocks and 15.00 mV
 without a limit against 10 clocks and 14.88 mV; bias: 0.0359 us against 0.0344 us), and not on this
 commit. int_offset, mod_dc and sine have no such comparison yet.
+
+Run **R** ran the loop bench at tt, 8 MHz and 0.4 V with a 0.05 ns step limit (the `loop_fine`
+deck) and compared it with run Q's matching run through `benches/steps.py loop`, which is what
+`make loop_steps` does (the target itself was not run). The loop is a chain of integrators, so the
+two records follow each other only until a state difference meets a quantizer threshold:
+
+| Figure | No limit (run Q) | 0.05 ns (run R) |
+|---|---|---|
+| int1 one-step error, largest / mean | 9.57 / -1.19 mV | 10.00 / -0.82 mV |
+| int2 one-step error, largest / mean | 6.05 / 4.80 mV | 6.39 / 4.37 mV |
+| states before the first code that differs | | within 3.2 mV (int1) and 3.0 mV (int2) |
+| first code that differs | | clock 9, where int2 reads 19.5 and 23.6 mV, near the 25 mV threshold |
+| accepted timepoints, Newton iterations, ngspice time | 41,671, 235,052, 616 s | 183,908, 584,491, 1,614 s |
+
+The per-clock figures agree within 0.45 mV, well inside the one-step errors themselves; mod_dc,
+whose figures are 128-clock means, has not been compared this way.
 
 The table gives ngspice's effort from each deck's `rusage` in run G, at tt, with one thread. Run G
 ran up to 8 benches at once on 8 cores.
@@ -260,6 +311,6 @@ took 96 minutes there.
 | xschem/ | Leaf schematics: cbsc_core (with zcd, vls, chg, cmfb), xfer_ctl, quant, clkgen, bias, tgate |
 | spice/ | Hand-written levels above the leaves: int1, int2, dsm |
 | benches/ | ngspice decks and the Python post scripts that read their records |
-| signoff/ | dsm.toml, the locked dsm.limits.toml, and pending |
-| tests/ | Unit tests of the measurement code |
+| signoff/ | dsm.toml, the locked dsm.limits.toml, pending, and crossings.toml for `make crossings` |
+| tests/ | Unit tests of the measurement code; faults/ holds the planted faults that signoff applies to copies |
 | doc/ | design_review.rst, failures.rst, and the spectra of `make sine` |
