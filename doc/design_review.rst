@@ -24,8 +24,8 @@ First review
      - serious
      - The crossing current is set near 3 uA at tt by Mvcn1 (W 20 um, L 1 um) and x, and the
        budgeted overshoot is removed as offset
-     - integrator margin_ns: 24.5 ns at tt, 8.5 ns at ss_hot (missed); 2 MHz at least 168 ns at every
-       corner
+     - integrator margin_ns (run J of the README): 27.1 ns at tt, 10.24 ns at ss_hot (met); 2 MHz
+       at least 172 ns at every corner
    * - R2
      - K1's flicker noise was missing and an nfet pair gives about 100 uV in band
      - serious
@@ -42,8 +42,8 @@ First review
      - 0.1% of cubic INL gives a third harmonic near -66 dBc and SNDR below 70 dB
      - serious
      - INL aim of 0.03% best fit, referred to the input
-     - integrator inl_pct 0.16% at tt in both modes, 31.7% at ss_cold (missed); the model's harmonic
-       not built yet
+     - integrator inl_pct (run J): 0.162% at tt 8 MHz and 0.092% at 2 MHz, 41.0% at ss_cold
+       (missed); the model's harmonic not built yet
    * - R5
      - Standard-threshold gates are off near mid-rail at ss, 1.7 V, -40 C
      - serious
@@ -170,8 +170,12 @@ Second review
    * - 2
      - The whole modulator never converts a sine or runs with mismatch on transistors
      - serious
-     - make sine runs a -5 dBFS sine over 1024 clocks in both modes
-     - make sine (not finished yet); the mismatch runs of the whole modulator not built yet
+     - make sine runs a -5 dBFS sine over 1024 clocks in both modes; make mismatch runs mod_dc at
+       tt, 8 MHz with five fixed mismatch seeds
+     - make sine: run N, on netlists older than the present clock generator and K1 (not rerun since).
+       make mismatch (run MM of the README): DC error 0 to 0.78% and power 0.87 to 0.98 mW over the
+       nominal deck and five seeds, within their rows; bitstream offset down to -37.5 mV. The 2 MHz
+       mode has no mismatch run yet
    * - 3
      - Offset checked in one mode at one common mode can pass while another reaches 34 mV
      - serious
@@ -205,8 +209,8 @@ Review of the first cut
        diode load, which multiplies the decision stage's gain about 6.7 times with one state for
        each input, and the hold device is gone: the decision is held by xfer_ctl's precharged hold
        node until the preset
-     - integrator k1_rise_ns and crossed (run G of the README): k1 rises in 0.140 ns
-       at tt 8 MHz and 0.167 ns at 2 MHz, at most 0.241 ns at any corner, and 42 of 42 transfers
+     - integrator k1_rise_ns and crossed (run J of the README): k1 rises in 0.168 ns
+       at tt 8 MHz and 0.201 ns at 2 MHz, at most 0.225 ns at any corner, and 42 of 42 transfers
        cross at every corner in both modes. At ss_cold the short transfers still overshoot by over
        100 mV because they reach the crossing faster than K1 answers (open, listed under
        transfer_inl)
@@ -217,41 +221,43 @@ Review of the first cut
      - xfer_ctl ends the transfer with a node precharged in the preset and emptied by k1 through
        two series nfets, with nothing that holds it, so only k1 can set it; gear with chgtol = 1e-15
        and trtol = 3 for every bench in the configuration; no bench limits its step; the integrator
-       bench's feedback window is a pulse source, so its edges are breakpoints
-     - run S of the README (make steps' integrator part at tt): every one of 58 transfers ends at K1's edge with no limit
-       and with 0.05 ns in both modes, and the largest end-state difference is 3.17 mV
-       input-referred at 8 MHz and 1.80 mV at 2 MHz (10.5 mV at 2 MHz on the previous K1); margin_ns
-       agrees within 0.66 ns and inl_pct within 0.012%. int_offset, mod_dc and sine are not compared
-       yet. make loop found the quantizer's latched comparators swapping state within one step at
-       the CLK edge at 2 MHz (run L: 4 of 248 clocks; Design failures, "Quantizer latch flipped at
-       the CLK edge in the slow mode"). clkgen's strobe is now NOR(p1, CLK, p2), 1.9 ns long, so the
-       comparators are in reset at every edge: run Q (make loop on this commit) finds no code change
-       in phase 1 in 248 clocks. Run R (the loop bench at tt, 8 MHz, 0.4 V with a 0.05 ns limit,
-       against run Q): the one-step figures agree within 0.45 mV; the states differ by at most 3.2 mV
-       until clock 9, where int2 reads 19.5 and 23.6 mV near the 25 mV threshold and the codes part
+       bench's feedback window is a pulse source, so its edges are breakpoints; the quantizer is
+       strobed only in the 1.9 ns between p1 and p2, so no latched comparator meets a CLK edge
+     - run S of the README (make steps' integrator part at tt): every one of 58 transfers ends at
+       K1's edge with no limit and with 0.05 ns in both modes, and the largest end-state difference
+       is 3.17 mV input-referred at 8 MHz and 1.80 mV at 2 MHz (10.5 mV at 2 MHz on the previous
+       K1); margin_ns agrees within 0.66 ns and inl_pct within 0.012%. int_offset, mod_dc and sine
+       are not compared yet. make loop found the quantizer's latched comparators swapping state
+       within one step at the CLK edge at 2 MHz (run L: 4 of 248 clocks; Design failures, "Quantizer
+       latch flipped at the CLK edge in the slow mode"). clkgen's strobe is now NOR(p1, CLK, p2),
+       1.9 ns long, so the comparators are in reset at every edge: run Q (make loop on 09ffed4)
+       finds no code change in phase 1 in 248 clocks. Run R (the loop bench at tt, 8 MHz, 0.4 V with
+       a 0.05 ns limit, against run Q): the one-step figures agree within 0.45 mV; the states differ
+       by at most 3.2 mV until clock 9, where int2 reads 19.5 and 23.6 mV near the 25 mV threshold
+       and the codes part
    * - C3
      - mod_dc ran its transient twice and its power line failed
      - serious
      - mod_dc writes its supply currents and benches/mod_dc.py works out power_mw
-     - mod_dc at every corner in both modes (run G of the README): one transient each, power_mw
-       0.94 mW at 8 MHz and 0.32 mW at 2 MHz at tt
+     - mod_dc at every corner in both modes (run J of the README): one transient each, power_mw
+       0.93 mW at 8 MHz and 0.32 mW at 2 MHz at tt
    * - C4
      - The whole modulator cost 5.8 s of ngspice time a clock
      - serious
      - The standard cells in quant and xfer_ctl are replaced by 72 and 26 transistors of the
        project's own, clkgen is redesigned with fewer stages after each clock edge, and the
        whole-modulator decks set device bypass
-     - rusage of mod_dc at tt (run G of the README): 1.43 million Newton iterations at 8 MHz and
-       1.37 million at 2 MHz (3,400 a clock, 25 to 30% fewer than at trtol = 1 on the previous K1),
-       4,972 s and 4,784 s with 8 runs sharing 8 cores, about 12 s a clock against an aim of 2.5 s,
-       so it is open. trtol = 3 became possible with the monostable K1 and the precharged hold node
-       (C1, C2); the rest of the cost is in the edges after each CLK edge (README, Simulation settings
-       and cost)
+     - rusage of mod_dc at tt (run J of the README): 1.45 million Newton iterations at 8 MHz and
+       1.38 million at 2 MHz (about 3,500 a clock, 25 to 30% fewer than at trtol = 1 on the previous
+       K1), 4,257 s and 4,107 s with 8 runs sharing 8 cores, about 10 s a clock against an aim of
+       2.5 s, so it is open. trtol = 3 became possible with the monostable K1 and the precharged
+       hold node (C1, C2); the rest of the cost is in the edges after each CLK edge (README,
+       Simulation settings and cost)
    * - C5
      - The DAC middle level is off by 17.6 mV input-referred
      - serious
      - not fixed yet
-     - integrator dac_mid_mv (run G of the README): 35.5 mV at tt, 8 MHz, and 404 mV at ss_cold
+     - integrator dac_mid_mv (run J of the README): 36.2 mV at tt, 8 MHz, and 406 mV at ss_cold
        (open)
    * - C6
      - The level-shifter's spare capacitor takes charge from one virtual ground in the slow mode
@@ -275,7 +281,7 @@ Review of the first cut
        a transfer. Tried in 70c0b9e: MP1 and MP2 at W = 10.5 um, L = 0.35 um and x = 1.65 at 8 MHz;
        taken back because the whole modulator overran its time-out at ff_cold (Design failures,
        "Mirror gate lagged the falling current")
-     - integrator cm_end_mv (run G of the README): 57.3 mV at ss_cold, 8 MHz, where the virtual
+     - integrator cm_end_mv (run J of the README): 57.3 mV at ss_cold, 8 MHz, where the virtual
        ground's common mode also rises about 110 mV as the short transfers start (open). With the
        repair (run H): 34.0 mV at ss_cold, 8 MHz, and cm_error at most 7.9 mV against 22.0 mV
    * - make sim
@@ -288,24 +294,24 @@ Review of the first cut
      - the first DC run used the first K1 and quantizer
      - minor
      - every figure of the README is rerun on the current netlists
-     - README results table (run G): every figure but the sine's, which run N made before the clock
-       generator's redesign and this commit's K1 (open)
+     - README results table (run J): every figure but the sine's, which run N made before the clock
+       generator's redesign and the present K1 (open)
    * - CI time
      - 57 minutes with mod_dc cut at 15 minutes
      - minor
      - mod_dc runs to its end in CI
-     - run G of the README: .ci/run on a clean clone with nothing else running took 108.7 minutes
-       and 778 CPU-minutes on 8 cores and ended SIGNOFF OPEN; the eight mod_dc runs took 78 to 89
-       minutes each. The aims of 60 minutes on 8 cores and 200 CPU-minutes are missed (open), and
-       the CI service's last run of the previous circuits timed out at 120 minutes. Run H, with the
-       C6 and C8 repairs, took 115.9 minutes and 819 CPU-minutes and failed when mod_dc at ff_cold,
-       8 MHz ran past its 100-minute time-out, so the repairs wait on C4
+     - run J of the README: .ci/run on a clean clone with nothing else running took 94.1 minutes and
+       673 CPU-minutes on 8 cores and ended SIGNOFF OPEN; the eight mod_dc runs took 68 to 78
+       minutes each (run G, before the strobe and operating-point repairs: 108.7 minutes, 778
+       CPU-minutes). The aims of 60 minutes on 8 cores and 200 CPU-minutes are missed (open). Run H,
+       with the C6 and C8 repairs, took 115.9 minutes and 819 CPU-minutes and failed when mod_dc at
+       ff_cold, 8 MHz ran past its 100-minute time-out, so the repairs wait on C4
    * - Loop check
      - at u = 0 the codes alternate between +1 and -1
      - minor
      - make loop runs the whole modulator for 64 clocks at tt in both modes at u = 0 and 0.4 V, and
        benches/loop.py sets each state against the loop equations on the clock before
-     - run Q of the README (this commit): int1's largest one-step error is 7.5 to 14.0 mV and int2's
+     - run Q of the README (09ffed4): int1's largest one-step error is 7.5 to 14.0 mV and int2's
        6.1 to 21.9 mV, against aims of 3 and 5 mV (missed). Int1's error follows the code, the C5
        overshoot seen in the loop. Run L, before the strobe repair, had 3 clocks of 120 at 2 MHz off
        by 41 to 58 mV because the quantizer's code changed at the next CLK edge; run Q has none

@@ -244,9 +244,10 @@ run at ff_cold the longest. So the repaired circuit costs 5 to 10% more a clock,
 passes the time-out. The run that overran also began from a false operating point: gmin stepping
 left clkgen's nodes near mid-rail, with 213 mA drawn from VDD and VREFP pulled to 1.06 V, and its
 transient started from there. Both ff_cold runs of run G began the same way (206 mA) and still
-finished in 87 and 89 minutes, so that start is a bench fault of its own (listed), and not alone the
-cause. The repairs are taken back until the whole modulator's cost (review finding C4) leaves room
-for them; CI allows 120 minutes, and run G, on the circuit as it is again, took 108.7.
+finished in 87 and 89 minutes, so that start is a bench fault of its own, and not alone the cause
+(False operating point at ff_cold). The repairs are taken back until the whole modulator's cost
+(review finding C4) leaves room for them; CI allows 120 minutes, and run G, on the circuit as it is
+again, took 108.7.
 
 Quantizer latch flipped at the CLK edge in the slow mode
 --------------------------------------------------------
@@ -292,9 +293,12 @@ initialisation, gives the same point, and the same deck without that initialisat
 ngspice's HSPICE compatibility mode) gives a sound one, so the point depends on how the solver is
 entered rather than on the circuit; ngspice's dynamic gmin stepping reported success on it. With
 gmin stepping off, ngspice ramps the supplies from zero (source stepping), as a circuit meets them
-at power-up. A scratch check of mod_dc's deck cut to 2 ns, on the netlists of this commit at the
+at power-up. A scratch check of mod_dc's deck cut to 2 ns, on the netlists of 09ffed4 at the
 four corners in both modes: without the option the ff_cold, 2 MHz deck starts at 206 mA, and with it
 every deck starts with clkgen at its rails and 0.21 to 0.66 mA from VDD. Where the two starting
 points differ otherwise, they differ in nodes that the reset clocks set before any measured clock:
 the integrators' capacitor plates and outputs, K1's decision stage and the quantizer's comparators.
-The whole-modulator decks (mod_dc, loop, sine) now set gminsteps = 0.
+The whole-modulator decks (mod_dc, loop, sine) now set gminsteps = 0. In run J of the README,
+source stepping completed at ss_cold and ff_cold, and failed at tt and ss_hot, where ngspice's
+transient operating point took over; every mod_dc run started with clkgen at its rails and 0.19 to
+0.66 mA from VDD.

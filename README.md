@@ -37,13 +37,20 @@ decisions flipped within one step").
 
 All figures are from the transistor schematic, none from an extracted layout or the model. Runs:
 
-- **G**: `.ci/run` on a clean clone of 09f7485 on this machine's 8 cores, with HOME unset and
+- **J**: `.ci/run` on a clean clone of 09ffed4 on this machine's 8 cores, with HOME unset and
   nothing else running, which ends in `signoff run signoff/dsm.toml`. Every row ran at its own
   corners (tt, ss_hot, ss_cold and ff_cold, in both modes where the row has them), and the offset
-  row with its 30 fixed seeds at tt. The figures are read from the run's records and report.
+  row with its 30 fixed seeds at tt. The figures are read from the run's records and report. **P**
+  is `signoff sim signoff/dsm.toml int_offset --corner tt --samples 0` on the same netlists.
+- **G**: the same on 09f7485, before the strobe and operating-point repairs, with **F** its
+  int_offset at samples 0.
 - **S**: the integrator bench at tt without a step limit and with 0.05 ns, as `make steps` runs it
-  (see Simulation settings and cost).
-- **L**: `make loop` on the present netlists (see Loop check).
+  (see Simulation settings and cost), on the netlists of 09f7485.
+- **Q**: `make loop` on the netlists of 09ffed4, and **L** the same on those of 09f7485 (see Loop
+  check). **R**: the loop bench with a 0.05 ns step limit against run Q (see Simulation settings and
+  cost).
+- **X**: `make crossings`' simulations on the netlists of 09ffed4 (see Crossings). **MM**: `make
+  mismatch`'s simulation on them (see Mismatch of the whole modulator).
 - **H**: `.ci/run` on a clean clone of 70c0b9e, which balanced the charging mirror, set x = 1.65 at
   8 MHz and took CX off t1 in the slow mode, on this machine's 8 cores with nothing else running. It
   ended SIGNOFF FAIL after 115.9 minutes and 819 CPU-minutes, because mod_dc at ff_cold, 8 MHz ran
@@ -57,54 +64,57 @@ All figures are from the transistor schematic, none from an extracted layout or 
 
 | Figure | Limit | tt, 8 MHz | tt, 2 MHz | Worst corner | Run |
 |---|---|---|---|---|---|
-| Transfer margin (margin_ns) | >= 10 ns (8 MHz), >= 40 ns (2 MHz) | 27.1 ns | 196.0 ns | 10.29 ns at ss_hot, 8 MHz (met by 0.29 ns); 2 MHz at least 172.5 ns | G |
-| Transfer nonlinearity (inl_pct, input-referred) | <= 0.1% | 0.167% (missed) | 0.0999% | 41.0% at ss_cold, 8 MHz, and 8.86% at ss_hot (missed); ff_cold 0.107% and 0.067% | G |
-| K1 edge to current off and S open (stop_ns) | <= 3 ns | 0.54 ns | 0.55 ns | 0.74 ns at ss_hot | G |
-| K1 rise, 10 to 90% (k1_rise_ns) | 0.3 ns at ss_cold (aim) | 0.140 ns | 0.167 ns | 0.241 ns at ss_hot, 8 MHz | G |
-| DAC middle-level error (dac_mid_mv, input-referred) | budget 0.5 mV | 35.5 mV | 31.5 mV | 404 mV at ss_cold, 8 MHz (missed) | G |
-| Offset, systematic plus 3 sigma (offset_mv) | within +-25 mV | nominal -13.6 mV | nominal -25.9 mV | 30 seeds: -72.7 mV, sigma 9.2 to 10.7 mV in each mode and input common mode (missed) | F, G |
-| CMFB settling from 0.2 V (settle_cycles) | <= 16 clocks | 10 | | 11 at ss_hot and ss_cold | G |
-| Output common mode (cm_error_mv, stretch) | <= 30 mV | 15.7 mV | | 22.0 mV at ff_cold | G |
-| Bias start-up (start_us) | <= 5 us | 0.037 us | | 0.233 us at ss_cold | G |
-| Switch on-resistance, 0.5 to 1.3 V (ron_max_kohm) | <= 6 kohm | 2.38 kohm | | 5.78 kohm at ss_cold | G |
-| Switch leakage, 1 pF over 250 ns (leak_mv) | <= 0.1 mV | 0.0002 mV | | 0.0004 mV at ss_hot | G |
-| DC error, 128 clocks at -0.5, 0, +0.5 FS (error_pct) | <= 2% FS | 0.39% | 0.39% | 0.78% at ss_cold, 8 MHz; 0.39% or less elsewhere | G |
-| Bitstream offset at zero input (offset_mv of mod_dc) | | 0 mV | -12.5 mV | -25 mV at ss_cold, 2 MHz | G |
-| Power from VDD, VREFP, VREFN and VCM (power_mw) | <= 1.5 mW (8 MHz), <= 1.0 mW (2 MHz) | 0.94 mW | 0.32 mW | | G |
+| Transfer margin (margin_ns) | >= 10 ns (8 MHz), >= 40 ns (2 MHz) | 27.1 ns | 196.0 ns | 10.24 ns at ss_hot, 8 MHz (met by 0.24 ns); 2 MHz at least 172.4 ns | J |
+| Transfer nonlinearity (inl_pct, input-referred) | <= 0.1% | 0.162% (missed) | 0.092% | 41.0% at ss_cold, 8 MHz, and 8.96% at ss_hot (missed); ff_cold 0.105% and 0.065% | J |
+| K1 edge to current off and S open (stop_ns) | <= 3 ns | 0.54 ns | 0.55 ns | 0.74 ns at ss_hot | J |
+| K1 rise, 10 to 90% (k1_rise_ns) | 0.3 ns at ss_cold (aim) | 0.168 ns | 0.201 ns | 0.225 ns at ss_hot, 2 MHz | J |
+| DAC middle-level error (dac_mid_mv, input-referred) | budget 0.5 mV | 36.2 mV | 31.7 mV | 406 mV at ss_cold, 8 MHz (missed) | J |
+| Offset, systematic plus 3 sigma (offset_mv) | within +-25 mV | nominal -13.5 mV | nominal -26.1 mV | 30 seeds: -79.5 mV, sigma 12.5 to 14.5 mV in each mode and input common mode (missed) | P, J |
+| CMFB settling from 0.2 V (settle_cycles) | <= 16 clocks | 10 | | 11 at ss_hot and ss_cold | J |
+| Output common mode (cm_error_mv, stretch) | <= 30 mV | 15.3 mV | | 21.6 mV at ff_cold | J |
+| Bias start-up (start_us) | <= 5 us | 0.037 us | | 0.233 us at ss_cold | J |
+| Switch on-resistance, 0.5 to 1.3 V (ron_max_kohm) | <= 6 kohm | 2.38 kohm | | 5.78 kohm at ss_cold | J |
+| Switch leakage, 1 pF over 250 ns (leak_mv) | <= 0.1 mV | 0.0002 mV | | 0.0004 mV at ss_hot | J |
+| DC error, 128 clocks at -0.5, 0, +0.5 FS (error_pct) | <= 2% FS | 0.39% | 0.00% | 0.78% at ss_cold, 8 MHz, and ss_hot, 2 MHz | J |
+| Bitstream offset at zero input (offset_mv of mod_dc) | | -6.25 mV | -12.5 mV | -25 mV at ss_cold, 2 MHz | J |
+| Power from VDD, VREFP, VREFN and VCM (power_mw) | <= 1.5 mW (8 MHz), <= 1.0 mW (2 MHz) | 0.93 mW | 0.32 mW | | J |
 | Sine at -5 dBFS, 1024 clocks: fitted amplitude, SNDR of that record | | -4.98 dBFS, 68.9 dB | -4.96 dBFS, 76.7 dB | | N |
 
-Run F is `signoff sim signoff/dsm.toml cmfb int_offset --corner tt --samples 0` on the same netlists
-and settings as run G, which gives int_offset's nominal figure. The nominal offset is worst at
-2 MHz and VCM, where the level-shifter's spare capacitor still takes charge from one side (review
-finding C6). It grew from -21.3 mV on the previous K1, and the cause of that change has not been
-traced.
+The nominal offset (run P) is worst at 2 MHz and VCM, -26.1 mV, where the level-shifter's spare
+capacitor still takes charge from one side (review finding C6); run F gave -25.9 mV there on the
+netlists of 09f7485. Over the 30 seeds of run J the spread per mode and input common mode is 12.5
+to 14.5 mV, against 9.2 to 10.7 mV in run G, and the 3-sigma figure -79.5 mV against -72.7 mV. The
+clock generator is the only change in the int_offset deck, whose strobe output drives nothing
+there; why the seeds spread wider has not been traced.
 
-The modulator converts DC on transistors at every corner in both modes (run G), and a sine at tt in
+The modulator converts DC on transistors at every corner in both modes (run J), and a sine at tt in
 both modes on older netlists (run N). The SNDR of a 1024-clock record is not the specification's
 figure, which comes from the model's 16384-point spectra. The spectra of run N are
 `doc/sine_8m.png` and `doc/sine_2m.png`.
 
-Power at tt rose with this commit's K1 and xfer_ctl, from 0.80 to 0.94 mW at 8 MHz and from 0.27
-to 0.32 mW at 2 MHz (run M against run G). Where the extra current flows has not been traced yet.
-Both stay within their rows.
+Power at tt rose with the K1 and xfer_ctl of 09f7485, from 0.80 to 0.94 mW at 8 MHz and from 0.27
+to 0.32 mW at 2 MHz (run M against run G), and stays so in run J. Where the extra current flows has
+not been traced yet. Both stay within their rows.
 
-In run G 11 of the 23 items passed: transfer_margin_8m, transfer_margin_2m, transfer_stop,
-cmfb_settle, bias_startup, dc_error (every corner, both modes), dc_error_tt, power_8m, power_2m,
-tgate_ron and tgate_leak. transfer_inl and offset missed with the figures above, and the rows of the
-model, dsm_ctrl and its flow have nothing to run yet, all of them listed in `signoff/pending`, so it
-ended `SIGNOFF OPEN`. transfer_margin_8m passed for the first time (9.06 ns at ss_hot on the previous
-K1). signoff noted that the integrator bench's operating point converged only by ngspice's transient
-fallback. The note is new with this commit: xfer_ctl's hold node, which has no path to a supply at
-DC while the preset is off, is the one new node of that kind, and the bench's ten warm-up clocks
-precharge it before any measured transfer.
+In run J, as in run G, 11 of the 23 items passed: transfer_margin_8m, transfer_margin_2m,
+transfer_stop, cmfb_settle, bias_startup, dc_error (every corner, both modes), dc_error_tt,
+power_8m, power_2m, tgate_ron and tgate_leak. transfer_inl and offset missed with the figures above,
+and the rows of the model, dsm_ctrl and its flow have nothing to run yet, all of them listed in
+`signoff/pending`, so it ended `SIGNOFF OPEN`. signoff noted that the operating points of the
+integrator bench and of mod_dc converged only by ngspice's transient fallback. For the integrator
+bench the note came with xfer_ctl's hold node, which has no path to a supply at DC while the preset
+is off, and which the bench's ten warm-up clocks precharge before any measured transfer. For mod_dc
+it is new: with gmin stepping off, source stepping fails at tt and ss_hot and ngspice's transient
+operating point takes over, which starts every run from clkgen at its rails (Design failures,
+"False operating point at ff_cold").
 
 ### Repairs tried
 
 Run H tried three repairs together (Design failures, "Mirror gate lagged the falling current",
 "Spare capacitor takes charge from Vinx in the slow mode" and "Repaired circuit overran the
-whole-modulator time-out"). Its figures against run G's on the present circuit:
+whole-modulator time-out"). Its figures against run G's on the circuit it started from (09f7485):
 
-| Figure | Run G (present circuit) | Run H (repairs tried) |
+| Figure | Run G (09f7485) | Run H (repairs tried) |
 |---|---|---|
 | inl_pct, tt, 8 and 2 MHz | 0.167%, 0.0999% | 0.117%, 0.081% |
 | inl_pct, ss_hot, 8 and 2 MHz | 8.86%, 2.68% | 7.74%, 0.135% |
@@ -129,7 +139,7 @@ it before `signoff run`.
 
 ## Loop check
 
-Run **Q** is `make loop` on this commit's netlists: the whole modulator from reset for 64 clocks at
+Run **Q** is `make loop` on the netlists of 09ffed4: the whole modulator from reset for 64 clocks at
 tt, in both modes, at u = 0 and 0.4 V, the four runs at once on this machine's 8 cores.
 `benches/loop.py` reads int1's state from int2's sampling capacitor late in phase 2, int2's output
 late in phase 1 and the code late in phase 2, and sets each state against the loop equations applied
@@ -151,7 +161,7 @@ of the 200 mV DAC step for each level. That is the overshoot's dependence on the
 about -7.5 mV at 2 MHz. At u = 0 the equations from reset give 0 in every clock, while 25 of the 60
 codes at 8 MHz and 27 at 2 MHz are +1 or -1: the loop works off the integrators' per-clock errors.
 
-Run **L**, the same check on the netlists before this commit, gave int1 10.5 to 12.6 mV and int2
+Run **L**, the same check on the netlists of 09f7485, gave int1 10.5 to 12.6 mV and int2
 10.7 and 11.8 mV at 8 MHz, and at 2 MHz int2 was off by 41 to 58 mV in 3 of 120 clocks: in each, the
 quantizer's code had changed in the first nanoseconds after the next CLK rise, so int2 took another
 level than the bitstream shows. Counting every clock whose code changes in phase 1, run L has 3 at u
@@ -161,11 +171,12 @@ failures, "Quantizer latch flipped at the CLK edge in the slow mode". Run L took
 
 ## Crossings
 
-Run **X** is `make crossings` on this commit's netlists: each block's shortest bench once at the
-crossings of corners that the specification's ranges allow and its four corners leave out, defined
-in `signoff/crossings.toml` (ss at -40 C and 1.7 V is ss_cold, which CI runs). The loop bench stands
-in for the quantizer and clkgen, at 8 MHz and u = 0.4 V. These runs are outside CI; the rows named
-are the specification's, printed by signoff sim.
+Run **X** is the four signoff sim commands of `make crossings`, run one by one on the netlists of
+09ffed4 (the switch and bias benches, which hold no clkgen, before clkgen's last change): each
+block's shortest bench once at the crossings of corners that the specification's ranges allow and
+its four corners leave out, defined in `signoff/crossings.toml` (ss at -40 C and 1.7 V is ss_cold,
+which CI runs). The loop bench stands in for the quantizer and clkgen, at 8 MHz and u = 0.4 V. These
+runs are outside CI; the rows named are the specification's, printed by signoff sim.
 
 | Bench, figure (row) | ff_hot_low: ff, 1.7 V, 85 C, low R and C | ss_cold_low_rc: ss, 1.7 V, -40 C, low R and C | ff_cold_high_rc: ff, 1.9 V, -40 C, high R and C |
 |---|---|---|---|
@@ -187,6 +198,28 @@ worse because the smaller capacitors ramp faster against the same slow K1 (liste
 transfer_inl), and at ff_hot_low, 8 MHz it reads 0.129%, near tt's figure. tgate_ron at
 ss_cold_low_rc equals ss_cold's, 5.78 kohm. At ss_cold_low_rc the loop still converts, with int1 off
 by -10.7 mV on average. The loop runs took 706 to 909 s of ngspice time.
+
+## Mismatch of the whole modulator
+
+Run **MM** is the simulation of `make mismatch` on the netlists of 09ffed4: mod_dc at tt and 8 MHz,
+the nominal deck and five fixed mismatch seeds, six runs at once beside up to three other runs on
+this machine's 8 cores. It was started with `--samples 6` and stopped once seed 5 had finished, so
+its six runs are those of the target's `--samples 5`; the target's grep was not run, and the figures
+are read from each run's post log.
+
+| Sample | error_pct (dc_error, <= 2% FS) | Bitstream offset at zero input | power_mw (power_8m, <= 1.5) | Newton iterations | ngspice time |
+|---|---|---|---|---|---|
+| nominal | 0.39% | -6.25 mV | 0.934 | 1,454,149 | 4,136 s |
+| seed 1 | 0.78% | -6.25 mV | 0.874 | 1,443,501 | 4,173 s |
+| seed 2 | 0.00% | -37.5 mV | 0.950 | 1,446,640 | 4,185 s |
+| seed 3 | 0.00% | -6.25 mV | 0.868 | 1,447,156 | 4,073 s |
+| seed 4 | 0.39% | -12.5 mV | 0.943 | 1,451,060 | 4,131 s |
+| seed 5 | 0.78% | -25.0 mV | 0.977 | 1,441,020 | 4,218 s |
+
+Every sample meets the DC error and power rows. The DC error counts in steps of one code in 128
+(0.39% of full scale), and the offset in steps of 6.25 mV. The bitstream offset spreads to -37.5 mV
+with seed 2; the specification's offset row is held on the integrator alone (int_offset), and the
+modulator's offset is not a row.
 
 ## Commands
 
@@ -228,7 +261,7 @@ one code in 128 at tt (mod_dc with and without it, before the clock generator's 
 `gminsteps = 0`, so that their operating point comes from source stepping: ngspice's dynamic gmin
 stepping gave ff_cold a false starting point (Design failures, "False operating point at ff_cold").
 
-Until this commit every bench ran at trtol = 1, because K1's latch and xfer_ctl's latch could land in
+Until 09f7485 every bench ran at trtol = 1, because K1's latch and xfer_ctl's latch could land in
 their other state within one longer step (Design failures, "Bistable decisions flipped within one
 step"). With the monostable K1 and the precharged hold node, trtol = 3 ends every v = 0 transfer of
 the integrator bench within 0.25 mV (8 MHz) and 0.14 mV (2 MHz) of trtol = 1 (scratch runs of the
@@ -267,42 +300,42 @@ two records follow each other only until a state difference meets a quantizer th
 The per-clock figures agree within 0.45 mV, well inside the one-step errors themselves; mod_dc,
 whose figures are 128-clock means, has not been compared this way.
 
-The table gives ngspice's effort from each deck's `rusage` in run G, at tt, with one thread. Run G
-ran up to 8 benches at once on 8 cores.
+The table gives ngspice's effort from each deck's `rusage` in run J (run Q for the loop bench), at
+tt, with one thread. Run J ran up to 8 benches at once on 8 cores, run Q four.
 
 | Bench | Clocks | Accepted timepoints | Rejected | Newton iterations | Timepoints a clock | ngspice time |
 |---|---|---|---|---|---|---|
-| integrator, 8 MHz | 60 | 35,772 | 13,192 | 182,124 | 596 | 312 s |
-| integrator, 2 MHz | 60 | 35,544 | 12,527 | 175,658 | 592 | 301 s |
-| int_offset, one seed, 8 then 2 MHz | 12 + 12 | 6,247 + 6,315 | 2,318 + 2,248 | 32,271 + 31,599 | 523 | 57 + 43 s |
-| cmfb | 40 | 21,956 | 9,047 | 121,803 | 549 | 420 s |
-| bias | 20 us | 98 | 31 | 416 | | 0.04 s |
-| tgate | 1.6 us | 1,485 | 234 | 5,170 | | 0.09 s |
-| mod_dc, 8 MHz | 410 | 255,480 | 104,416 | 1,432,727 | 623 | 4,972 s |
-| mod_dc, 2 MHz | 410 | 253,093 | 99,532 | 1,370,400 | 617 | 4,784 s |
+| integrator, 8 MHz | 60 | 35,759 | 13,011 | 185,591 | 596 | 292 s |
+| integrator, 2 MHz | 60 | 35,587 | 12,448 | 183,179 | 593 | 289 s |
+| int_offset, one seed, 8 then 2 MHz | 12 + 12 | 6,321 + 6,382 | 2,372 + 2,305 | 34,038 + 32,355 | 529 | 46 + 37 s |
+| cmfb | 40 | 22,020 | 9,168 | 123,417 | 551 | 308 s |
+| bias | 20 us | 98 | 31 | 443 | | 0.04 s |
+| tgate | 1.6 us | 1,485 | 234 | 5,696 | | 0.05 s |
+| mod_dc, 8 MHz | 410 | 258,098 | 106,262 | 1,454,149 | 630 | 4,257 s |
+| mod_dc, 2 MHz | 410 | 254,808 | 100,854 | 1,382,813 | 621 | 4,107 s |
+| loop, 8 MHz, u = 0.4 V (run Q) | 66 | 41,671 | 17,187 | 235,052 | 631 | 616 s |
+| loop, 2 MHz, u = 0.4 V (run Q) | 66 | 40,807 | 16,307 | 223,066 | 618 | 586 s |
 | sine, 8 MHz (run N, older netlists) | 1,042 | not recorded | | | | 10,423 s |
 | sine, 2 MHz (run N, older netlists) | 1,042 | not recorded | | | | 10,809 s |
 
-Against the previous K1 at trtol = 1 (run M), a mod_dc run takes 25 to 30%
-fewer Newton iterations (1.92 and 1.96 million then), the integrator bench 25%. The time a run takes
-has not fallen with them: in run G a mod_dc run took 78 to 89 minutes at the four corners, where
-run M's took 61 to 66 with the same number of runs at once, so each Newton iteration cost more here
-(3.5 ms against 2.0 ms). Whether that comes from the circuit (device bypass skipping fewer devices
-at the longer steps) or from the machine has not been separated. The whole modulator's cost stays far
-from C4's aim of 2.5 s a clock (`ci_cpu_time` in `signoff/pending`). Most of its timepoints fall in
-the few nanoseconds after each CLK edge, where clkgen's phases and the switches they drive move one
-after another; clkgen alone, with its outputs loaded, takes about 500 accepted timepoints a clock
-at trtol = 1 (scratch run).
+A mod_dc run takes 1.38 to 1.70 million Newton iterations at the four corners, about the same as in
+run G (1.37 and 1.43 million at tt), so the strobe repair costs no more than the circuit before it.
+In run J a run took 68 to 78 minutes, against 78 to 89 in run G; the two ff_cold runs, now started
+from a sound operating point, still took the longest, 76 and 78 minutes. That is still about 10 s
+of ngspice time a clock, far from C4's aim of 2.5 s (`ci_cpu_time` in `signoff/pending`). Most of
+the timepoints fall in the few nanoseconds after each CLK edge, where clkgen's phases and the
+switches they drive move one after another. Attributing each timepoint of a scratch 8-clock record
+of the whole modulator at tt to the node that moved most in it puts clkgen's own nodes first, in
+about a fifth of the timepoints, and its outputs in about another eighth; clkgen alone, with its
+outputs loaded, took about 500 accepted timepoints a clock at trtol = 1 (scratch run).
 
-Run G took 108.7 minutes of wall time and 778 CPU-minutes (46,688 s user, 114 s system) on 8 cores
-with nothing else running: the benches before mod_dc took 12 to 19 minutes, and the eight mod_dc
-runs, which start last, 78 to 89 minutes. CI allows 120 minutes, and the project's aims are 60
-minutes on 8 cores and 200 CPU-minutes, so both aims are missed and run G is within 12 minutes of the
-CI limit on this machine. The CI service ran the previous circuits, whose mod_dc runs took more
-iterations, in 75 minutes (run C), and its last run of them timed out. Run H, on circuits that cost
-5 to 10% more a clock, took 115.9 minutes and 819 CPU-minutes (49,034 s user, 114 s system) and
-failed when mod_dc at ff_cold, 8 MHz ran past its 100-minute time-out: the 2 MHz run at ff_cold
-took 96 minutes there.
+Run J took 94.1 minutes of wall time and 673 CPU-minutes (40,291 s user, 95 s system) on 8 cores
+with nothing else running: the benches before mod_dc took 11 to 17 minutes, and the eight mod_dc
+runs, which start last, 68 to 78 minutes. CI allows 120 minutes, and the project's aims are 60
+minutes on 8 cores and 200 CPU-minutes, so both aims are missed. Run G, on 09f7485, took 108.7
+minutes and 778 CPU-minutes; the CI service's last run of that circuit took 101 minutes. Run H, on
+circuits that cost 5 to 10% more a clock, took 115.9 minutes and 819 CPU-minutes (49,034 s user, 114
+s system) and failed when mod_dc at ff_cold, 8 MHz ran past its 100-minute time-out.
 
 ## Layout of the repository
 
