@@ -49,8 +49,9 @@ loop: netlist
 	signoff sim $(CONFIG) loop --corner tt --at spd=0,1 --at u=0,0.4 --out build/signoff/loop -j 4
 	grep -H "err_max_mv" build/signoff/loop/spec/loop/*/post.log
 
-# the loop bench at tt, 8 MHz and 0.4 V with no step limit against a 0.05 ns limit: codes that differ and
-# the largest difference of each integrator's state. signoff sim's status is not kept, as for make steps
+# the loop bench at tt, 8 MHz and 0.4 V with no step limit against a 0.05 ns limit: the first clock whose
+# code differs, the states before it, and each run's one-step figures. signoff sim's status is not kept,
+# as for make steps
 loop_steps: netlist
 	-signoff sim $(CONFIG) loop loop_fine --corner tt --at spd=1 --at u=0.4 --out build/signoff/loop_steps -j 2
 	$(PYTHON) benches/steps.py build/signoff/loop_steps/spec loop

@@ -44,8 +44,9 @@ cql ql 0 5f
 * device bypass, as in the other whole-modulator decks
 .option bypass=1
 
-* the operating point by source stepping, the supplies ramped up from zero as at power-up: ngspice's
-* dynamic gmin stepping ended at ff_cold on a false point with clkgen's nodes near mid-rail and
+* gmin stepping off: the operating point comes from source stepping, the supplies ramped up from
+* zero as at power-up, or where that fails (tt and ss_hot) from ngspice's transient operating point.
+* Dynamic gmin stepping ended at ff_cold on a false point with clkgen's nodes near mid-rail and
 * 210 mA from VDD (design failures, "False operating point at ff_cold")
 .option gminsteps=0
 

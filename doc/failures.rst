@@ -278,8 +278,8 @@ in one clock int2's two outputs crossed while strb was still at 1.06 V.
 clkgen now makes strb = NOR(p1, CLK, p2), high only in the gap of about 1.9 ns at tt between p1
 going off after the CLK fall and p2 coming on. The StrongARMs decide in its first 0.3 ns, the SR
 latches hold the code from then on, and the comparators are in reset, with one state only, at every
-CLK edge and while pre1 presets int2 (four more transistors). Run Q of the README (make loop on this
-commit) finds no code change in phase 1 in any of the 248 clocks, where run L found 4, and int2's
+CLK edge and while pre1 presets int2 (four more transistors). Run Q of the README (make loop on
+09ffed4) finds no code change in phase 1 in any of the 248 clocks, where run L found 4, and int2's
 largest one-step error at 2 MHz fell from 58.4 and 40.9 mV to 21.9 and 15.0 mV, at the same number
 of Newton iterations within 1%.
 
@@ -293,12 +293,12 @@ initialisation, gives the same point, and the same deck without that initialisat
 ngspice's HSPICE compatibility mode) gives a sound one, so the point depends on how the solver is
 entered rather than on the circuit; ngspice's dynamic gmin stepping reported success on it. With
 gmin stepping off, ngspice ramps the supplies from zero (source stepping), as a circuit meets them
-at power-up. A scratch check of mod_dc's deck cut to 2 ns, on the netlists of 09ffed4 at the
-four corners in both modes: without the option the ff_cold, 2 MHz deck starts at 206 mA, and with it
-every deck starts with clkgen at its rails and 0.21 to 0.66 mA from VDD. Where the two starting
-points differ otherwise, they differ in nodes that the reset clocks set before any measured clock:
-the integrators' capacitor plates and outputs, K1's decision stage and the quantizer's comparators.
-The whole-modulator decks (mod_dc, loop, sine) now set gminsteps = 0. In run J of the README,
-source stepping completed at ss_cold and ff_cold, and failed at tt and ss_hot, where ngspice's
-transient operating point took over; every mod_dc run started with clkgen at its rails and 0.19 to
-0.66 mA from VDD.
+at power-up. A scratch check of mod_dc's deck cut to 2 ns, on the netlists of the first strobe
+repair (NOR(p1, CLK), see the note before), at the four corners in both modes: without the option
+the ff_cold, 2 MHz deck starts at 206 mA, and with it every deck starts with clkgen at its rails and
+0.21 to 0.66 mA from VDD. Where the two starting points differ otherwise, they differ in nodes that
+the reset clocks set before any measured clock: the integrators' capacitor plates and outputs, K1's
+decision stage and the quantizer's comparators. The whole-modulator decks (mod_dc, loop, sine) now
+set gminsteps = 0. In run J of the README, source stepping completed at ss_cold and ff_cold, and
+failed at tt and ss_hot, where ngspice's transient operating point took over; every mod_dc run
+started with clkgen at its rails and 0.19 to 0.66 mA from VDD.

@@ -192,12 +192,12 @@ runs are outside CI; the rows named are the specification's, printed by signoff 
 | integrator dac_mid_mv, 8 / 2 MHz (budget 0.5) | 21.5 / 19.0 | 489 / 280 | -16.2 / -4.3 |
 | loop, 8 MHz, 0.4 V: largest one-step error of int1 / int2 | 10.4 / 7.5 mV | 21.4 / 10.0 mV | 9.8 / 10.5 mV |
 
-Every row that holds at the four corners holds at the crossings. transfer_inl misses where it
-misses at the corners: at ss_cold_low_rc the short transfers break down as at ss_cold, a little
-worse because the smaller capacitors ramp faster against the same slow K1 (listed under
-transfer_inl), and at ff_hot_low, 8 MHz it reads 0.129%, near tt's figure. tgate_ron at
-ss_cold_low_rc equals ss_cold's, 5.78 kohm. At ss_cold_low_rc the loop still converts, with int1 off
-by -10.7 mV on average. The loop runs took 706 to 909 s of ngspice time.
+Every row that holds at the four corners holds at the crossings. transfer_inl misses where it misses
+at the corners: at ss_cold_low_rc the short transfers break down as at ss_cold (34.0% and 19.8%
+against run J's 41.0% and 19.2%, listed under transfer_inl), and at ff_hot_low, 8 MHz it reads
+0.129%, near tt's figure. tgate_ron at ss_cold_low_rc equals ss_cold's, 5.78 kohm. At ss_cold_low_rc
+the loop still converts, with int1 off by -10.7 mV on average. The loop runs took 706 to 909 s of
+ngspice time.
 
 ## Mismatch of the whole modulator
 
@@ -234,7 +234,7 @@ command that `.ci/run` calls.
 | `make loop` | the whole modulator for 64 clocks at tt in both modes at u = 0 and 0.4 V, each integrator's state against its one-step prediction (see Loop check) |
 | `make sine` | the sine bench in both modes at tt, with the spectra in `doc/` |
 | `make steps` | the integrator bench without a step limit and with a 0.05 ns limit in both modes at tt, comparing every transfer, then the cmfb and bias benches the same way at tt |
-| `make loop_steps` | the loop bench at tt, 8 MHz and 0.4 V with no step limit and with a 0.05 ns limit, comparing every clock's code and states |
+| `make loop_steps` | the loop bench at tt, 8 MHz and 0.4 V with no step limit and with a 0.05 ns limit: the first clock whose code differs, the states before it, and each run's one-step figures |
 | `make mismatch` | mod_dc at tt, 8 MHz, nominal and with 5 fixed mismatch seeds (see Mismatch of the whole modulator) |
 | `make crossings` | each block's shortest bench at the corner crossings of `signoff/crossings.toml` (see Crossings) |
 | `make tgate` | the switch bench at ss_cold and ff_cold |
@@ -258,8 +258,9 @@ the end states moved by up to 1.6 mV at v = 0 and 4.8 mV with a feedback level (
 trtol = 3). The whole-modulator decks (`mod_dc`, `loop`, `sine`)
 also set device bypass, which saved about a third of their time and moved no DC figure by more than
 one code in 128 at tt (mod_dc with and without it, before the clock generator's redesign), and
-`gminsteps = 0`, so that their operating point comes from source stepping: ngspice's dynamic gmin
-stepping gave ff_cold a false starting point (Design failures, "False operating point at ff_cold").
+`gminsteps = 0`, so that their operating point comes from source stepping or, where that fails
+(tt and ss_hot in run J), from ngspice's transient operating point: ngspice's dynamic gmin stepping
+gave ff_cold a false starting point (Design failures, "False operating point at ff_cold").
 
 Until 09f7485 every bench ran at trtol = 1, because K1's latch and xfer_ctl's latch could land in
 their other state within one longer step (Design failures, "Bistable decisions flipped within one
