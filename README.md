@@ -346,5 +346,5 @@ s system) and failed when mod_dc at ff_cold, 8 MHz ran past its 100-minute time-
 | spice/ | Hand-written levels above the leaves: int1, int2, dsm |
 | benches/ | ngspice decks and the Python post scripts that read their records |
 | signoff/ | dsm.toml, the locked dsm.limits.toml, pending, and crossings.toml for `make crossings` |
-| tests/ | Unit tests of the measurement code; faults/ holds the planted faults that signoff applies to copies |
+| tests/ | Unit tests of the measurement code; faults/ holds a planted fault written for signoff's faults check, not wired yet (fault_circuit_integrator in signoff/pending) |
 | doc/ | design_review.rst, failures.rst, and the spectra of `make sine` |
