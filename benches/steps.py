@@ -69,15 +69,20 @@ def compare_loop(free, fine, reference=0.8):
     return result
 
 
-def main_loop(folder):
+def paired_records(folder, bench):
+    """Each run of a bench's record with no step limit, with the same run of its _fine deck."""
     folder = Path(folder)
-    vdd = 1.8
-    runs = sorted(path.parent.name for path in (folder / "loop").glob("*/loop.txt"))
+    record = f"{bench}.txt"
+    runs = sorted(path.parent.name for path in (folder / bench).glob(f"*/{record}"))
     if not runs:
-        raise FileNotFoundError(f"no loop record under {folder}")
-    for run in runs:
-        result = compare_loop(loop_states(folder / "loop" / run / "loop.txt", vdd),
-                              loop_states(folder / "loop_fine" / run / "loop.txt", vdd))
+        raise FileNotFoundError(f"no {bench} record under {folder}")
+    return [(run, folder / bench / run / record, folder / f"{bench}_fine" / run / record) for run in runs]
+
+
+def main_loop(folder):
+    vdd = 1.8
+    for run, free, fine in paired_records(folder, "loop"):
+        result = compare_loop(loop_states(free, vdd), loop_states(fine, vdd))
         first = result["first_code_differs"]
         print(f"{run}: {result['clocks']} clocks, first code that differs at clock "
               f"{first if first is not None else 'none'}, largest state difference before it {result['x1_mv']:.3f} mV "
@@ -90,15 +95,9 @@ def main_loop(folder):
 def main(folder, part="integrator"):
     if part == "loop":
         return main_loop(folder)
-    folder = Path(folder)
     vdd = 1.8
-    runs = sorted(path.parent.name for path in (folder / "integrator").glob("*/integrator.txt"))
-    if not runs:
-        raise FileNotFoundError(f"no integrator record under {folder}")
-    for run in runs:
-        free = by_clock(folder / "integrator" / run / "integrator.txt", vdd)
-        fine = by_clock(folder / "integrator_fine" / run / "integrator.txt", vdd)
-        result = compare(free, fine)
+    for run, free, fine in paired_records(folder, "integrator"):
+        result = compare(by_clock(free, vdd), by_clock(fine, vdd))
         print(f"{run}: {result['transfers']} transfers, largest step difference {result['largest_mv']:.3f} mV "
               f"input-referred at clock {result['at_clock']}, ended at K1's edge {result['free_at_k1']} (no limit) "
               f"and {result['fine_at_k1']} (0.05 ns)")
