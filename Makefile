@@ -1,6 +1,6 @@
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
-LEAVES := cbsc_core xfer_ctl quant clkgen bias tgate
+LEAVES := cbsc_core xfer_ctl quant clkgen bias tgate tgate_wide
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/dsm.toml
 PYTHON ?= python3

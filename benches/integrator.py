@@ -12,6 +12,10 @@ FULL_SCALE = 1.6
 WARM = 10
 NINE = [k for group in range(3) for k in range(2 + 10 * group, 11 + 10 * group)]
 FIVE = [k for group in range(3) for k in range(32 + 6 * group, 37 + 6 * group)]
+# the virtual ground's jump at the enable is taken from this long before ce's mid-rail rise, because the
+# level shifter reaches the virtual ground with le and the pfet charging switch turns on with ceb, both a
+# few gate delays before ce
+LEAD = 0.5e-9
 
 
 def read_record(path, columns):
@@ -47,6 +51,9 @@ def transfers(time, waves, vdd):
     k1_lows = crossings(time, waves["k1"], 0.1 * vdd, True)
     k1_highs = crossings(time, waves["k1"], 0.9 * vdd, True)
     ce_falls = crossings(time, waves["ce"], half, False)
+    ce_rises = crossings(time, waves["ce"], half, True)
+    vx = waves["vxp"] - waves["vxn"]
+    vx_zeros = np.sort(np.concatenate([crossings(time, vx, 0.0, True), crossings(time, vx, 0.0, False)]))
     se_falls = crossings(time, waves["se"], half, False)
     found = []
     for start in rises:
@@ -60,6 +67,10 @@ def transfers(time, waves, vdd):
         low = k1_lows[(k1_lows > start) & (k1_lows < end)]
         high = k1_highs[(k1_highs > start) & (k1_highs < end)]
         rise = high[high > low[0]][0] - low[0] if len(low) and len(high[high > low[0]]) else None
+        enable = ce_rises[(ce_rises > start) & (ce_rises < end)]
+        enable = enable[0] if len(enable) else None
+        # the crossing K1 answered: the last zero of the virtual ground before k1's edge
+        zeros = vx_zeros[(vx_zeros > start) & (vx_zeros < k1[0])] if len(k1) else []
         probe = end - 1e-9
         found.append({
             "start": start,
@@ -72,8 +83,20 @@ def transfers(time, waves, vdd):
             "step": value_at(time, waves["vop"] - waves["von"], probe),
             "vx": value_at(time, waves["vxp"] - waves["vxn"], probe),
             "cm": value_at(time, (waves["vop"] + waves["von"]) / 2, probe),
+            "ce_rise": enable,
+            "cross": zeros[-1] if len(zeros) else None,
+            "vx_enable": value_at(time, vx, enable - LEAD) if enable is not None else None,
+            "jump": jump(time, vx, enable - LEAD, enable + 1e-9) if enable is not None else None,
         })
     return found
+
+
+def jump(time, wave, begin, end):
+    """Largest move of wave from its value at begin until end, over the sampled points and both ends."""
+    inside = (time > begin) & (time < end)
+    start = value_at(time, wave, begin)
+    values = np.concatenate([wave[inside], [value_at(time, wave, end)]])
+    return float(np.max(np.abs(values - start)))
 
 
 def clock_period(time, clock, vdd):
@@ -132,12 +155,23 @@ def figures(time, waves, vdd, period):
         "cm_end_mv": (max(nominal) - min(nominal)) * 1e3,
         "gain": gain,
         "offset_mv": offset / gain * 1e3,
-        "dac_mid_mv": middle / GAIN * 1e3,
+        "dac_mid_mv": abs(middle) / GAIN * 1e3,
+        "dac_mid_signed_mv": middle / GAIN * 1e3,
         "crossed": sum(item["k1"] is not None for item in used),
         "transfers": len(used),
     }
     if stops:
         result["stop_ns"] = max(stops) * 1e9
+    # time from the charging enable to the crossing, shortest over the transfers (the shortest ramp)
+    delays = [item["cross"] - item["ce_rise"] for item in used if item["cross"] is not None and item["ce_rise"] is not None]
+    if delays:
+        result["cross_ns"] = min(delays) * 1e9
+    # the virtual ground's largest move in the first nanosecond after the enable, on the transfer that starts
+    # nearest its crossing, where the ramp itself moves least and the kick of the enable shows
+    enabled = [item for item in used if item["jump"] is not None]
+    if enabled:
+        nearest = min(enabled, key=lambda item: abs(item["vx_enable"]))
+        result["vx_jump_mv"] = nearest["jump"] * 1e3
     rises = [item["k1_rise"] for item in used if item["k1_rise"] is not None]
     if rises:
         result["k1_rise_ns"] = max(rises) * 1e9

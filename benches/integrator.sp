@@ -47,14 +47,17 @@ rin ins inn 100
 cip inp 0 10p
 cin inn 0 10p
 
-* feedback level, valid 1.5 ns into p2 until 1 ns before its end. The window is a pulse source, so
-* its edges are breakpoints of the step control, and the level changes only while the window is shut
-.func kv() {floor(time/period) - warm}
+* feedback level, from 1.5 ns into p2 until p2 itself falls, as the quantizer gates its code with p2.
+* The window is a pulse source, so its rising edge is a breakpoint of the step control. It runs past
+* p2's fall at every corner, and the level changes a quarter period into p1, while the window is shut.
+* The gate follows p2 down to a tenth of vdd, so the dac switches open just after the transfer switches
+.func kv() {floor(time/period - 0.25) - warm}
 .func vlev(k) {inb(k)*(grb(k) - 1)}
-vwin win 0 pulse(0 1 {period/2 + 1.5n} 0.5n 0.5n {period/2 - 3.5n} {period})
-bdp d1p 0 v = {vdd} * v(win) * (vlev(kv()) > 0.5 ? 1 : 0)
-bdz d1z 0 v = {vdd} * v(win) * (abs(vlev(kv())) < 0.5 ? 1 : 0)
-bdm d1m 0 v = {vdd} * v(win) * (vlev(kv()) < -0.5 ? 1 : 0)
+vwin win 0 pulse(0 1 {period/2 + 1.5n} 0.5n 0.5n {period/2 + 5n} {period})
+bgate dwin 0 v = v(win) * min(max((v(p2) - 0.1*{vdd})/(0.4*{vdd}), 0), 1)
+bdp d1p 0 v = {vdd} * v(dwin) * (vlev(kv()) > 0.5 ? 1 : 0)
+bdz d1z 0 v = {vdd} * v(dwin) * (abs(vlev(kv())) < 0.5 ? 1 : 0)
+bdm d1m 0 v = {vdd} * v(dwin) * (vlev(kv()) < -0.5 ? 1 : 0)
 bdpb d1pb 0 v = {vdd} - v(d1p)
 bdzb d1zb 0 v = {vdd} - v(d1z)
 bdmb d1mb 0 v = {vdd} - v(d1m)

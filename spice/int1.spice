@@ -21,16 +21,18 @@ xsrp rpp vcm p1e p1eb vdd vss tgate
 xsrn rpn vcm p1e p1eb vdd vss tgate
 
 * transfer
-xsxp rpp vxp p2 p2b vdd vss tgate
-xsxn rpn vxn p2 p2b vdd vss tgate
+* the transfer and dac switches in series set the sampling branch's time constant with cs in series with
+* ci, 0.8 pf: four-times switches keep it near 2.3 ns at ss_cold, so it has settled before the crossing
+xsxp rpp vxp p2 p2b vdd vss tgate_wide
+xsxn rpn vxn p2 p2b vdd vss tgate_wide
 
 * feedback dac on the sampling capacitors
-xdpp lpp vrefp d1p d1pb vdd vss tgate
-xdzp lpp vcm d1z d1zb vdd vss tgate
-xdmp lpp vrefn d1m d1mb vdd vss tgate
-xdpn lpn vrefn d1p d1pb vdd vss tgate
-xdzn lpn vcm d1z d1zb vdd vss tgate
-xdmn lpn vrefp d1m d1mb vdd vss tgate
+xdpp lpp vrefp d1p d1pb vdd vss tgate_wide
+xdzp lpp vcm d1z d1zb vdd vss tgate_wide
+xdmp lpp vrefn d1m d1mb vdd vss tgate_wide
+xdpn lpn vrefn d1p d1pb vdd vss tgate_wide
+xdzn lpn vcm d1z d1zb vdd vss tgate_wide
+xdmn lpn vrefp d1m d1mb vdd vss tgate_wide
 
 * preset, 1.3 pF each side in under 4 ns
 xprpa vop vrefn pre2 pre2b vdd vss tgate
@@ -50,8 +52,8 @@ xsopb vop s1p se seb vdd vss tgate
 xsona von s1n se seb vdd vss tgate
 xsonb von s1n se seb vdd vss tgate
 
-xcore vxp vxn vop von vcm vrefp vrefn pre2 ce ceb le leb p2 p2b p1 p1b spd spdb k1 ik ibf vdd vss cbsc_core
-xctl k1 pre2 en2 p2 ce ceb se seb le leb vdd vss xfer_ctl
+xcore vxp vxn vop von vcm vrefp vrefn pre2 ce ceb le leb p2 p2b p1 p1b spd spdb k1 ik ibf vdd vss ge geb cbsc_core
+xctl k1 pre2 en2 p2 ce ceb se seb le leb ge geb vdd vss xfer_ctl
 
 * wire estimates
 cwxp vxp vss 20f

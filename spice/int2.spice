@@ -45,8 +45,8 @@ xprnb o2n vrefp pre1 pre1b vdd vss tgate
 xclp vxp o2p rst rstb vdd vss tgate
 xcln vxn o2n rst rstb vdd vss tgate
 
-xcore vxp vxn o2p o2n vcm vrefp vrefn pre1 ce ceb le leb p1 p1b p2 p2b spd spdb k1 ik ibf vdd vss cbsc_core
-xctl k1 pre1 en1 p1 ce ceb se seb le leb vdd vss xfer_ctl
+xcore vxp vxn o2p o2n vcm vrefp vrefn pre1 ce ceb le leb p1 p1b p2 p2b spd spdb k1 ik ibf vdd vss ge geb cbsc_core
+xctl k1 pre1 en1 p1 ce ceb se seb le leb ge geb vdd vss xfer_ctl
 
 * wire estimates
 cwxp vxp vss 15f

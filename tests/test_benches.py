@@ -81,9 +81,13 @@ def test_record_with_a_missing_column_fails(tmp_path):
 
 # synthetic integrator record
 
-def synthetic_integrator(period=125e-9, delay=2e-9, stop=0.5e-9, cubic=0.0, vdd=1.8, drop=None, rise=None):
+def synthetic_integrator(period=125e-9, delay=2e-9, stop=0.5e-9, cubic=0.0, vdd=1.8, drop=None, rise=None,
+                         slope=None, kick=0.0, early=None, kicked=None, middle=0.0):
     """Square p2, k1 rising at a fixed time into each transfer (as a ramp where rise maps clocks to ramp lengths), ce
-    and se falling 'stop' later, and the step as given."""
+    and se falling 'stop' later, and the step as given. With a slope (V/s) the virtual ground ramps from the enable to
+    zero at the crossing, after a step of 'kick' 0.1 ns into the enable (in the clocks listed in kicked, or in all), and
+    early maps clocks to a shorter time from the enable to the crossing; without one it stays at 4 mV. 'middle' is added
+    to the step of the clocks at v = 0 in the feedback sweep."""
     step = 0.05e-9
     warm = integrator.WARM
     time = np.arange(0, (50 + warm) * period, step)
@@ -113,9 +117,20 @@ def synthetic_integrator(period=125e-9, delay=2e-9, stop=0.5e-9, cubic=0.0, vdd=
         u[clock == k] = value
     inp, inn = 0.9 + u / 2, 0.9 - u / 2
     x1 = 0.25 * (u - 0.8 * level) + cubic * (u / 0.8) ** 3
+    x1 = x1 + middle * ((clock >= 37) & (clock <= 42))
     x1 = np.where(phase > period / 2 + 2e-9, x1, 0.0)
     vop, von = 0.9 + x1 / 2, 0.9 - x1 / 2
     vx = np.full_like(time, 0.004)
+    if slope is not None:
+        enable = period / 2 + 6e-9
+        to_cross = np.full_like(time, crossing - enable)
+        for fast_clock, length in (early or {}).items():
+            to_cross[clock == fast_clock] = length
+        since = phase - enable
+        step = np.full_like(time, kick) if kicked is None else np.where(np.isin(clock, list(kicked)), kick, 0.0)
+        ramp = slope * (since - to_cross) - step * (since <= 0.1e-9)
+        vx = np.where((since > 0) & (since < to_cross), ramp, vx)
+        vx = np.where((since <= 0) & (p2 > 0), slope * -to_cross - step, vx)
     return time, {"clk": np.where(phase < period / 2, vdd, 0.0), "p2": p2, "vop": vop, "von": von,
                   "vxp": 0.9 + vx / 2, "vxn": 0.9 - vx / 2, "k1": k1, "ce": ce, "se": se, "inp": inp, "inn": inn}
 
@@ -133,6 +148,16 @@ def test_integrator_figures_of_a_known_record():
     assert result["dac_mid_mv"] == pytest.approx(0, abs=1e-6)
     assert result["crossed"] == 42
     assert result["transfers"] == 42
+
+
+def test_integrator_dac_mid_is_a_magnitude_in_both_signs():
+    high = integrator.figures(*synthetic_integrator(middle=0.25e-3), 1.8, 125e-9)
+    low = integrator.figures(*synthetic_integrator(middle=-0.5e-3), 1.8, 125e-9)
+    assert high["dac_mid_signed_mv"] == pytest.approx(-1.0, abs=0.01)
+    assert high["dac_mid_mv"] == pytest.approx(1.0, abs=0.01)
+    assert low["dac_mid_signed_mv"] == pytest.approx(2.0, abs=0.01)
+    assert low["dac_mid_mv"] == pytest.approx(2.0, abs=0.01)
+    assert high["inl_pct"] == pytest.approx(0, abs=1e-3)
 
 
 def test_integrator_k1_rise_is_the_slowest_edge_in_both_orders():
@@ -164,6 +189,34 @@ def test_integrator_stop_grows_with_a_slower_flip_flop():
 def test_integrator_counts_a_transfer_without_a_decision():
     result = integrator.figures(*synthetic_integrator(drop=34), 1.8, 125e-9)
     assert result["crossed"] == 41
+
+
+def test_integrator_without_a_crossing_prints_no_crossing_time():
+    result = integrator.figures(*synthetic_integrator(), 1.8, 125e-9)
+    assert "cross_ns" not in result
+    assert result["vx_jump_mv"] == pytest.approx(0, abs=1e-9)
+
+
+def test_integrator_cross_time_is_the_shortest_ramp():
+    result = integrator.figures(*synthetic_integrator(slope=5e6), 1.8, 125e-9)
+    assert result["cross_ns"] == pytest.approx(16, abs=0.1)
+    short = integrator.figures(*synthetic_integrator(slope=5e6, early={44: 3e-9}), 1.8, 125e-9)
+    assert short["cross_ns"] == pytest.approx(3, abs=0.1)
+
+
+def test_integrator_jump_holds_the_kick_and_one_nanosecond_of_ramp():
+    ramp = integrator.figures(*synthetic_integrator(slope=5e6), 1.8, 125e-9)
+    kicked = integrator.figures(*synthetic_integrator(slope=5e6, kick=0.15), 1.8, 125e-9)
+    assert ramp["vx_jump_mv"] == pytest.approx(5, abs=0.3)
+    assert kicked["vx_jump_mv"] == pytest.approx(155, abs=0.3)
+    assert kicked["cross_ns"] == pytest.approx(ramp["cross_ns"], abs=0.1)
+
+
+def test_integrator_jump_is_read_on_the_ramp_that_starts_nearest_its_crossing():
+    near = integrator.figures(*synthetic_integrator(slope=5e6, kick=0.05, early={44: 3e-9}, kicked=[44]), 1.8, 125e-9)
+    far = integrator.figures(*synthetic_integrator(slope=5e6, kick=0.15, early={44: 3e-9}, kicked=[36]), 1.8, 125e-9)
+    assert near["vx_jump_mv"] == pytest.approx(55, abs=0.3)
+    assert far["vx_jump_mv"] == pytest.approx(5, abs=0.3)
 
 
 def test_integrator_record_cut_short_fails():

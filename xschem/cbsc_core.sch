@@ -27,6 +27,8 @@ C {iopin.sym} -600 -20 0 0 {name=p20 lab=ik}
 C {iopin.sym} -600 0 0 0 {name=p21 lab=ibf}
 C {iopin.sym} -600 20 0 0 {name=p22 lab=vdd}
 C {iopin.sym} -600 40 0 0 {name=p23 lab=vss}
+C {ipin.sym} -600 60 0 0 {name=p24 lab=ge}
+C {ipin.sym} -600 80 0 0 {name=p25 lab=geb}
 T {threshold detection, reset in the preset} -100 -180 0 0 0.3 0.3 {}
 C {zcd.sym} 0 0 0 0 {name=xk}
 C {lab_pin.sym} -100 -40 0 0 {name=l1 lab=vxp}
@@ -51,6 +53,8 @@ C {lab_pin.sym} 320 180 0 0 {name=l17 lab=spdb}
 C {lab_pin.sym} 320 200 0 0 {name=l18 lab=ibf}
 C {lab_pin.sym} 320 220 0 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 320 240 0 0 {name=l20 lab=vss}
+C {lab_pin.sym} 320 260 0 0 {name=l44 lab=ge}
+C {lab_pin.sym} 320 280 0 0 {name=l45 lab=geb}
 T {charging pair and mirror} 620 -60 0 0 0.3 0.3 {}
 C {chg.sym} 700 0 0 0 {name=xch}
 C {lab_pin.sym} 620 0 0 0 {name=l21 lab=vg}
@@ -58,8 +62,11 @@ C {lab_pin.sym} 620 20 0 0 {name=l22 lab=von}
 C {lab_pin.sym} 620 40 0 0 {name=l23 lab=vop}
 C {lab_pin.sym} 620 60 0 0 {name=l24 lab=ce}
 C {lab_pin.sym} 620 80 0 0 {name=l25 lab=ceb}
-C {lab_pin.sym} 620 100 0 0 {name=l26 lab=vdd}
-C {lab_pin.sym} 620 120 0 0 {name=l27 lab=vss}
+C {lab_pin.sym} 620 100 0 0 {name=l46 lab=vrefp}
+C {lab_pin.sym} 620 120 0 0 {name=l47 lab=vrefn}
+C {lab_pin.sym} 620 140 0 0 {name=l48 lab=pre}
+C {lab_pin.sym} 620 160 0 0 {name=l26 lab=vdd}
+C {lab_pin.sym} 620 180 0 0 {name=l27 lab=vss}
 T {common-mode correction} 920 -60 0 0 0.3 0.3 {}
 C {cmfb.sym} 1000 0 0 0 {name=xcm}
 C {lab_pin.sym} 920 0 0 0 {name=l28 lab=vop}

@@ -17,6 +17,8 @@ C {ipin.sym} -400 180 0 0 {name=p10 lab=spdb}
 C {ipin.sym} -400 200 0 0 {name=p11 lab=bp}
 C {iopin.sym} -400 220 0 0 {name=p12 lab=vdd}
 C {iopin.sym} -400 240 0 0 {name=p13 lab=vss}
+C {ipin.sym} -400 260 0 0 {name=p14 lab=ge}
+C {ipin.sym} -400 280 0 0 {name=p15 lab=geb}
 T {threshold replica} 0 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -40 0 0 {name=MPTH L=2 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -70 0 1 {name=l1 lab=vdd}
@@ -39,10 +41,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=C1 model=cap_mim_m3_1 W=12.33 
 C {lab_pin.sym} 600 -30 0 0 {name=l11 lab=t1}
 C {lab_pin.sym} 600 30 0 0 {name=l12 lab=vg}
 T {0.312 pF on vrefn, x = 1.22 alone} 620 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=CX model=cap_mim_m3_1 W=4.93 L=4.93 MF=1 spiceprefix=X}
-C {lab_pin.sym} 800 -30 0 0 {name=l13 lab=t1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=CX model=cap_mim_m3_1 W=10.28 L=10.28 MF=1 spiceprefix=X}
+C {lab_pin.sym} 800 -30 0 0 {name=l13 lab=cxt}
 C {lab_pin.sym} 800 30 0 0 {name=l14 lab=cxb}
-T {52 fF joins c1 at spd = 1, x = 1.42} 820 -10 0 0 0.2 0.2 {}
+T {220 fF joins c1 at spd = 1, x = 2.09: with the gates held until the enable the longest 8 MHz transfer needs this drive to end in time at ss_hot} 820 -10 0 0 0.2 0.2 {}
 T {sampling phase} 0 260 0 0 0.3 0.3 {}
 C {tgate.sym} 100 400 0 0 {name=XS1}
 C {lab_pin.sym} 60 400 0 0 {name=l15 lab=t2}
@@ -61,11 +63,11 @@ C {lab_pin.sym} 320 440 0 1 {name=l26 lab=vss}
 C {tgate.sym} 500 400 0 0 {name=XS5}
 C {lab_pin.sym} 460 400 0 0 {name=l27 lab=vg}
 C {lab_pin.sym} 540 400 0 1 {name=l28 lab=vth}
-C {lab_pin.sym} 500 360 0 0 {name=l29 lab=ps}
-C {lab_pin.sym} 500 440 0 0 {name=l30 lab=psb}
+C {lab_pin.sym} 500 360 0 0 {name=l29 lab=geb}
+C {lab_pin.sym} 500 440 0 0 {name=l30 lab=ge}
 C {lab_pin.sym} 520 360 0 1 {name=l31 lab=vdd}
 C {lab_pin.sym} 520 440 0 1 {name=l32 lab=vss}
-T {gates held at vth while sampling} 440 460 0 0 0.2 0.2 {}
+T {gates held at vth while sampling and through the preset, released by ge just before le} 440 460 0 0 0.2 0.2 {}
 T {transfer phase, opened at done} 0 520 0 0 0.3 0.3 {}
 C {tgate.sym} 100 640 0 0 {name=XS3}
 C {lab_pin.sym} 60 640 0 0 {name=l33 lab=t2}
@@ -96,4 +98,18 @@ C {lab_pin.sym} 900 600 0 0 {name=l53 lab=spdb}
 C {lab_pin.sym} 900 680 0 0 {name=l54 lab=spd}
 C {lab_pin.sym} 920 600 0 1 {name=l55 lab=vdd}
 C {lab_pin.sym} 920 680 0 1 {name=l56 lab=vss}
-T {cx parked on vth in the slow mode} 840 700 0 0 0.2 0.2 {}
+T {cx parked on vth and vrefn in the slow mode, both plates off t1 and vg, so it takes no charge from vinx} 840 700 0 0 0.2 0.2 {}
+C {tgate.sym} 1100 640 0 0 {name=XS8}
+C {lab_pin.sym} 1060 640 0 0 {name=l57 lab=cxt}
+C {lab_pin.sym} 1140 640 0 1 {name=l58 lab=t1}
+C {lab_pin.sym} 1100 600 0 0 {name=l59 lab=spd}
+C {lab_pin.sym} 1100 680 0 0 {name=l60 lab=spdb}
+C {lab_pin.sym} 1120 600 0 1 {name=l61 lab=vdd}
+C {lab_pin.sym} 1120 680 0 1 {name=l62 lab=vss}
+C {tgate.sym} 1300 640 0 0 {name=XS9}
+C {lab_pin.sym} 1260 640 0 0 {name=l63 lab=cxt}
+C {lab_pin.sym} 1340 640 0 1 {name=l64 lab=vrefn}
+C {lab_pin.sym} 1300 600 0 0 {name=l65 lab=spdb}
+C {lab_pin.sym} 1300 680 0 0 {name=l66 lab=spd}
+C {lab_pin.sym} 1320 600 0 1 {name=l67 lab=vdd}
+C {lab_pin.sym} 1320 680 0 1 {name=l68 lab=vss}

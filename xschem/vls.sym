@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -60 -20 60 260 {}
+B 4 -60 -20 60 300 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=vinx dir=in}
 B 5 -82.5 17.5 -77.5 22.5 {name=vg dir=out}
 B 5 -82.5 37.5 -77.5 42.5 {name=vrefp dir=in}
@@ -21,5 +21,7 @@ B 5 -82.5 177.5 -77.5 182.5 {name=spdb dir=in}
 B 5 -82.5 197.5 -77.5 202.5 {name=bp dir=in}
 B 5 -82.5 217.5 -77.5 222.5 {name=vdd dir=inout}
 B 5 -82.5 237.5 -77.5 242.5 {name=vss dir=inout}
+B 5 -82.5 257.5 -77.5 262.5 {name=ge dir=in}
+B 5 -82.5 277.5 -77.5 282.5 {name=geb dir=in}
 T {@symname} -50 -15 0 0 0.2 0.2 {}
-T {@name} -50 245 0 0 0.2 0.2 {}
+T {@name} -50 285 0 0 0.2 0.2 {}

@@ -14,6 +14,8 @@ C {opin.sym} -300 350 0 0 {name=p8 lab=se}
 C {opin.sym} -300 400 0 0 {name=p9 lab=seb}
 C {opin.sym} -300 450 0 0 {name=p10 lab=le}
 C {opin.sym} -300 500 0 0 {name=p11 lab=leb}
+C {opin.sym} -300 520 0 0 {name=p14 lab=ge}
+C {opin.sym} -300 540 0 0 {name=p15 lab=geb}
 C {iopin.sym} -400 550 0 0 {name=p12 lab=vdd}
 C {iopin.sym} -400 600 0 0 {name=p13 lab=vss}
 
@@ -61,7 +63,7 @@ C {lab_pin.sym} 620 350 0 1 {name=h24 lab=vss}
 T {gate capacitor, about 34 fF, so leakage moves hold little in a 250 ns phase} 540 410 0 0 0.2 0.2 {}
 
 T {hold falls with k1 itself, so le, se and ce turn off within a gate delay of k1's edge} 0 650 0 0 0.2 0.2 {}
-T {level-shifter switch, opens first} 1200 -150 0 0 0.3 0.3 {}
+T {level-shifter switch, closes after ge and opens first} 1200 -150 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M9 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 1180 0 0 0 {name=l34 lab=ph}
@@ -81,14 +83,58 @@ C {lab_pin.sym} 1220 320 0 1 {name=l41 lab=leb}
 C {lab_pin.sym} 1180 350 0 0 {name=l42 lab=ph}
 C {lab_pin.sym} 1220 380 0 1 {name=l43 lab=ln1}
 C {lab_pin.sym} 1220 350 0 1 {name=l44 lab=vss}
-T {series pair} 1140 410 0 0 0.2 0.2 {}
+T {stack of three with M12 and M28} 1140 410 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1200 500 0 0 {name=M12 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 470 0 1 {name=l45 lab=ln1}
 C {lab_pin.sym} 1180 500 0 0 {name=l46 lab=hold}
-C {lab_pin.sym} 1220 530 0 1 {name=l47 lab=vss}
+C {lab_pin.sym} 1220 530 0 1 {name=l47 lab=ln2}
 C {lab_pin.sym} 1220 500 0 1 {name=l48 lab=vss}
 T {matches M11} 1140 560 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -200 0 0 {name=M27 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 -230 0 1 {name=l105 lab=vdd}
+C {lab_pin.sym} 1480 -200 0 0 {name=l106 lab=ge}
+C {lab_pin.sym} 1520 -170 0 1 {name=l107 lab=leb}
+C {lab_pin.sym} 1520 -200 0 1 {name=l108 lab=vdd}
+T {matches M9} 1440 -140 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1200 650 0 0 {name=M28 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 620 0 1 {name=l109 lab=ln2}
+C {lab_pin.sym} 1180 650 0 0 {name=l110 lab=ge}
+C {lab_pin.sym} 1220 680 0 1 {name=l111 lab=vss}
+C {lab_pin.sym} 1220 650 0 1 {name=l112 lab=vss}
+T {matches M11} 1140 710 0 0 0.2 0.2 {}
+
+T {gate release, ahead of le} 1200 800 0 0 0.3 0.3 {}
+T {the level-shifter's gates are held at vth until en, and le waits for ge, so vg floats before t1 and t2 reach the virtual ground and c1, c2 keep their sampled charge} 1200 760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 900 0 0 {name=M29 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 870 0 1 {name=l113 lab=vdd}
+C {lab_pin.sym} 1180 900 0 0 {name=l114 lab=en}
+C {lab_pin.sym} 1220 930 0 1 {name=l115 lab=geb}
+C {lab_pin.sym} 1220 900 0 1 {name=l116 lab=vdd}
+T {one nfet gate and M31} 1140 960 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1100 0 0 {name=M30 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1070 0 1 {name=l117 lab=geb}
+C {lab_pin.sym} 1180 1100 0 0 {name=l118 lab=en}
+C {lab_pin.sym} 1220 1130 0 1 {name=l119 lab=vss}
+C {lab_pin.sym} 1220 1100 0 1 {name=l120 lab=vss}
+T {half of M29} 1140 1160 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 1500 900 0 0 {name=M31 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 870 0 1 {name=l121 lab=vdd}
+C {lab_pin.sym} 1480 900 0 0 {name=l122 lab=geb}
+C {lab_pin.sym} 1520 930 0 1 {name=l123 lab=ge}
+C {lab_pin.sym} 1520 900 0 1 {name=l124 lab=vdd}
+T {one pfet gate and the le gate, 15 fF} 1440 960 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1100 0 0 {name=M32 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 1070 0 1 {name=l125 lab=ge}
+C {lab_pin.sym} 1480 1100 0 0 {name=l126 lab=geb}
+C {lab_pin.sym} 1520 1130 0 1 {name=l127 lab=vss}
+C {lab_pin.sym} 1520 1100 0 1 {name=l128 lab=vss}
+T {half of M31} 1440 1160 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=M13 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 1 {name=l49 lab=vdd}
