@@ -43,8 +43,10 @@ xprnb von vrefp pre2 pre2b vdd vss tgate
 xprnc von vrefp pre2 pre2b vdd vss tgate
 
 * clear
-xclp vxp vop rst rstb vdd vss tgate
-xcln vxn von rst rstb vdd vss tgate
+* wide, so ci's 4 pf empties within one p1 at 8 mhz and ss_cold, where a plain switch left about 10% of
+* the last step for the next transfer
+xclp vxp vop rst rstb vdd vss tgate_wide
+xcln vxn von rst rstb vdd vss tgate_wide
 
 * switch s to the next stage
 xsopa vop s1p se seb vdd vss tgate
