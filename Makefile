@@ -5,7 +5,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/dsm.toml
 PYTHON ?= python3
 
-.PHONY: netlist test unit signoff sim sine tgate steps loop loop_steps mismatch crossings clean
+.PHONY: netlist test unit signoff sim sine tgate steps loop loop_steps cost clkgen mismatch crossings clean
 
 netlist: $(NETLISTS)
 
@@ -55,6 +55,17 @@ loop: netlist
 loop_steps: netlist
 	-signoff sim $(CONFIG) loop loop_fine --corner tt --at spd=1 --at u=0.4 --out build/signoff/loop_steps -j 2
 	$(PYTHON) benches/steps.py build/signoff/loop_steps/spec loop
+
+# the whole modulator for 16 clocks at tt in both modes, one run at a time so that the time an
+# iteration is not shared: Newton iterations and timepoints a clock from ngspice's rusage
+cost: netlist
+	signoff sim $(CONFIG) cost --corner tt --at spd=0,1 --out build/signoff/cost -j 1
+	grep -H "clocks\|per_clock\|per_iteration\|load_pct\|ngspice_s" build/signoff/cost/spec/cost/*/post.log
+
+# clkgen alone into its modulator loads at tt and ss_cold: non-overlap, preset and strobe timing
+clkgen: netlist
+	signoff sim $(CONFIG) clkgen --corner tt,ss_cold --out build/signoff/clkgen -j 2
+	grep -H "_ns = " build/signoff/clkgen/spec/clkgen/*/run.log
 
 # mod_dc at tt, 8 MHz, nominal and with 5 fixed mismatch seeds (signoff sim runs the nominal deck
 # besides its samples): DC error, offset and power of each
