@@ -43,6 +43,10 @@ cql ql 0 5f
 * is in the README
 .option bypass=1
 
+* klu in place of the default sparse solver takes about a quarter off the time of an iteration of the
+* whole modulator; it is slower on the single-integrator benches, which do not set it
+.option klu
+
 * gmin stepping off: the operating point comes from source stepping, the supplies ramped up from
 * zero as at power-up, or where that fails (tt and ss_hot) from ngspice's transient operating point.
 * Dynamic gmin stepping ended at ff_cold on a false point with clkgen's nodes near mid-rail and

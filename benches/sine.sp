@@ -34,6 +34,10 @@ xdut inp inn clk spd rst_n qh ql vcm vrefp vrefn vdd 0 dsm
 * is in the README
 .option bypass=1
 
+* klu in place of the default sparse solver takes about a quarter off the time of an iteration of the
+* whole modulator; it is slower on the single-integrator benches, which do not set it
+.option klu
+
 * gmin stepping off: the operating point comes from source stepping, the supplies ramped up from
 * zero as at power-up, or where that fails (tt and ss_hot) from ngspice's transient operating point.
 * Dynamic gmin stepping ended at ff_cold on a false point with clkgen's nodes near mid-rail and

@@ -22,77 +22,77 @@ C {lab_pin.sym} -20 0 0 0 {name=l3 lab=ik}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
 T {ik diode, 1 uA/sq keeps vgs low} -60 60 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 0 {name=M5 L=0.5 W=30 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 0 {name=M5 L=0.5 W=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=vdd}
 C {lab_pin.sym} 320 30 0 1 {name=l6 lab=tail}
 C {lab_pin.sym} 280 0 0 0 {name=l7 lab=ik}
 C {lab_pin.sym} 320 0 0 1 {name=l8 lab=vdd}
-T {tail, 3x ik for preamplifier gm} 240 60 0 0 0.2 0.2 {}
+T {tail, 2x ik} 240 60 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 250 0 0 {name=M1 L=0.35 W=80 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 250 0 0 {name=M1 L=0.35 W=24 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 220 0 1 {name=l9 lab=tail}
 C {lab_pin.sym} 320 280 0 1 {name=l10 lab=amp1}
 C {lab_pin.sym} 280 250 0 0 {name=l11 lab=inp}
 C {lab_pin.sym} 320 250 0 1 {name=l12 lab=tail}
-T {28 um2 for about 2 mV of vth mismatch a device, short and wide to stay in weak inversion for gm, own well for headroom} 240 310 0 0 0.2 0.2 {}
+T {8.4 um2 and wide for gm, own well for headroom} 240 310 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 250 0 0 {name=M2 L=0.35 W=80 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 250 0 0 {name=M2 L=0.35 W=24 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 220 0 1 {name=l13 lab=tail}
 C {lab_pin.sym} 620 280 0 1 {name=l14 lab=amp2}
 C {lab_pin.sym} 580 250 0 0 {name=l15 lab=inn}
 C {lab_pin.sym} 620 250 0 1 {name=l16 lab=tail}
 T {matches M1} 540 310 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 500 0 0 {name=M3 L=2 W=1.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 500 0 0 {name=M3 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 470 0 1 {name=l17 lab=amp1}
 C {lab_pin.sym} 280 500 0 0 {name=l18 lab=amp1}
 C {lab_pin.sym} 320 530 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 320 500 0 1 {name=l20 lab=vss}
-T {diode load, long and narrow: about 0.5 V of overdrive gives the preamplifier a gain near 4.6, which divides the mismatch of every later device at the input} 240 560 0 0 0.2 0.2 {}
+T {diode load, lvt and wide for low flicker current} 240 560 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 500 0 0 {name=M4 L=2 W=1.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 500 0 0 {name=M4 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 470 0 1 {name=l21 lab=amp2}
 C {lab_pin.sym} 580 500 0 0 {name=l22 lab=amp2}
 C {lab_pin.sym} 620 530 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 620 500 0 1 {name=l24 lab=vss}
 T {matches M3} 540 560 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 500 0 0 {name=M6 L=2 W=3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 500 0 0 {name=M6 L=0.5 W=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 470 0 1 {name=l25 lab=latch1}
 C {lab_pin.sym} 880 500 0 0 {name=l26 lab=amp1}
 C {lab_pin.sym} 920 530 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 920 500 0 1 {name=l28 lab=vss}
-T {2x M3, same length so the ratio holds} 840 560 0 0 0.2 0.2 {}
+T {2x M3 into the latch} 840 560 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 500 0 0 {name=M7 L=2 W=3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 500 0 0 {name=M7 L=0.5 W=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 470 0 1 {name=l29 lab=latch2}
 C {lab_pin.sym} 1180 500 0 0 {name=l30 lab=amp2}
 C {lab_pin.sym} 1220 530 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 1220 500 0 1 {name=l32 lab=vss}
 T {matches M6} 1140 560 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 0 {name=M8 L=0.5 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 0 {name=M8 L=0.35 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 920 30 0 1 {name=l34 lab=latch1}
 C {lab_pin.sym} 880 0 0 0 {name=l35 lab=latch1}
 C {lab_pin.sym} 920 0 0 1 {name=l36 lab=vdd}
-T {latch diode, 0.5 long for matching, narrow for low node cap} 840 60 0 0 0.2 0.2 {}
+T {latch diode, small for low node cap} 840 60 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=M9 L=0.5 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=M9 L=0.35 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} 1220 30 0 1 {name=l38 lab=latch2}
 C {lab_pin.sym} 1180 0 0 0 {name=l39 lab=latch2}
 C {lab_pin.sym} 1220 0 0 1 {name=l40 lab=vdd}
 T {matches M8} 1140 60 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 0 0 0 {name=M10 L=0.5 W=1.7 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 0 0 0 {name=M10 L=0.35 W=1.7 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 1 {name=l41 lab=vdd}
 C {lab_pin.sym} 1520 30 0 1 {name=l42 lab=latch1}
 C {lab_pin.sym} 1480 0 0 0 {name=l43 lab=latch2}
 C {lab_pin.sym} 1520 0 0 1 {name=l44 lab=vdd}
 T {0.85x the diode: the feedback multiplies the stage's gain about 6.7 times and leaves it one state for each input, with no hysteresis} 1440 60 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 0 0 0 {name=M11 L=0.5 W=1.7 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 0 0 0 {name=M11 L=0.35 W=1.7 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 1 {name=l45 lab=vdd}
 C {lab_pin.sym} 1820 30 0 1 {name=l46 lab=latch2}
 C {lab_pin.sym} 1780 0 0 0 {name=l47 lab=latch1}
@@ -106,28 +106,28 @@ C {lab_pin.sym} 1520 530 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 1520 500 0 1 {name=l52 lab=vss}
 T {reset, outpulls M7 at full overload} 1440 560 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 0 0 0 {name=M13 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 0 0 0 {name=M13 L=0.35 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2120 -30 0 1 {name=l53 lab=vdd}
 C {lab_pin.sym} 2120 30 0 1 {name=l54 lab=mirror}
 C {lab_pin.sym} 2080 0 0 0 {name=l55 lab=latch1}
 C {lab_pin.sym} 2120 0 0 1 {name=l56 lab=vdd}
-T {half the latch diode, enough for a fast buf edge} 2040 60 0 0 0.2 0.2 {}
+T {as wide as the latch diode, for a fast buf edge} 2040 60 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 0 0 0 {name=M14 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 0 0 0 {name=M14 L=0.35 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2420 -30 0 1 {name=l57 lab=vdd}
 C {lab_pin.sym} 2420 30 0 1 {name=l58 lab=buf}
 C {lab_pin.sym} 2380 0 0 0 {name=l59 lab=latch2}
 C {lab_pin.sym} 2420 0 0 1 {name=l60 lab=vdd}
 T {matches M13} 2340 60 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 2100 500 0 0 {name=M15 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 500 0 0 {name=M15 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 470 0 1 {name=l61 lab=mirror}
 C {lab_pin.sym} 2080 500 0 0 {name=l62 lab=mirror}
 C {lab_pin.sym} 2120 530 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 2120 500 0 1 {name=l64 lab=vss}
 T {mirror load} 2040 560 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 2400 500 0 0 {name=M16 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 500 0 0 {name=M16 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 470 0 1 {name=l65 lab=buf}
 C {lab_pin.sym} 2380 500 0 0 {name=l66 lab=mirror}
 C {lab_pin.sym} 2420 530 0 1 {name=l67 lab=vss}
