@@ -67,8 +67,8 @@ clkgen: netlist
 	signoff sim $(CONFIG) clkgen --corner tt,ss_cold --out build/signoff/clkgen -j 2
 	grep -H "_ns = " build/signoff/clkgen/spec/clkgen/*/run.log
 
-# mod_dc at tt, 8 MHz, nominal and with 5 fixed mismatch seeds (signoff sim runs the nominal deck
-# besides its samples): DC error, offset and power of each
+# mod_dc at tt, 8 MHz, with 5 fixed mismatch seeds (signoff sim runs the samples only, not the nominal
+# deck): DC error, offset and power of each
 mismatch: netlist
 	signoff sim $(CONFIG) mod_dc --corner tt --samples 5 --at spd=1 --out build/signoff/mismatch -j 6
 	grep -H "error_pct\|offset_mv\|power_mw" build/signoff/mismatch/spec/mod_dc/*/post.log
