@@ -5,7 +5,7 @@ The plan was reviewed twice by reading and hand calculation before any circuit e
 keeps each finding with the case that fails, its severity, what the design does about it and the
 bench or run that shows the result. A result marked "not run yet" belongs to a later step (corners,
 mismatch, the model or the drawn core). Figures name the run that made them, as listed under
-Results in the README.
+the Run history.
 
 First review
 ------------
@@ -24,7 +24,7 @@ First review
      - serious
      - The crossing current is set near 3 uA at tt by Mvcn1 (W 20 um, L 1 um) and x, and the
        budgeted overshoot is removed as offset
-     - integrator margin_ns (run J of the README): 27.1 ns at tt, 10.24 ns at ss_hot (met); 2 MHz
+     - integrator margin_ns (run J in the run history): 27.1 ns at tt, 10.24 ns at ss_hot (met); 2 MHz
        at least 172 ns at every corner
    * - R2
      - K1's flicker noise was missing and an nfet pair gives about 100 uV in band
@@ -36,7 +36,7 @@ First review
      - serious
      - mod_dc ties its step limit to the mode and sets its own time limit, circuit faults aim at the
        integrator bench
-     - wall times in the README; mod_dc takes 73 minutes at 8 MHz and over two hours at 2 MHz, so CI
+     - wall times in the Run history; mod_dc takes 73 minutes at 8 MHz and over two hours at 2 MHz, so CI
        gives it 15 minutes and its rows stay open
    * - R4
      - 0.1% of cubic INL gives a third harmonic near -66 dBc and SNDR below 70 dB
@@ -145,7 +145,7 @@ First review
      - 35 minutes estimated before the 2 MHz factor
      - minor
      - stated and measured
-     - wall times in the README
+     - wall times in the Run history
 
 Second review
 -------------
@@ -173,7 +173,7 @@ Second review
      - make sine runs a -5 dBFS sine over 1024 clocks in both modes; make mismatch runs mod_dc at
        tt, 8 MHz with five fixed mismatch seeds
      - make sine: run N, on netlists older than the present clock generator and K1 (not rerun since).
-       make mismatch (run MM of the README): DC error 0 to 0.78% and power 0.87 to 0.98 mW over the
+       make mismatch (run MM in the run history): DC error 0 to 0.78% and power 0.87 to 0.98 mW over the
        nominal deck and five seeds, within their rows; bitstream offset down to -37.5 mV. The 2 MHz
        mode has no mismatch run yet
    * - 3
@@ -209,7 +209,7 @@ Review of the first cut
        diode load, which multiplies the decision stage's gain about 6.7 times with one state for
        each input, and the hold device is gone: the decision is held by xfer_ctl's precharged hold
        node until the preset
-     - integrator k1_rise_ns and crossed (run J of the README): k1 rises in 0.168 ns
+     - integrator k1_rise_ns and crossed (run J in the run history): k1 rises in 0.168 ns
        at tt 8 MHz and 0.201 ns at 2 MHz, at most 0.225 ns at any corner, and 42 of 42 transfers
        cross at every corner in both modes. At ss_cold the short transfers still overshoot by over
        100 mV because they reach the crossing faster than K1 answers (open, listed under
@@ -223,7 +223,7 @@ Review of the first cut
        and trtol = 3 for every bench in the configuration; no bench limits its step; the integrator
        bench's feedback window is a pulse source, so its edges are breakpoints; the quantizer is
        strobed only in the 1.9 ns between p1 and p2, so no latched comparator meets a CLK edge
-     - run S of the README (make steps' integrator part at tt): every one of 58 transfers ends at
+     - run S in the run history (make steps' integrator part at tt): every one of 58 transfers ends at
        K1's edge with no limit and with 0.05 ns in both modes, and the largest end-state difference
        is 3.17 mV input-referred at 8 MHz and 1.80 mV at 2 MHz (10.5 mV at 2 MHz on the previous
        K1); margin_ns agrees within 0.66 ns and inl_pct within 0.012%. int_offset, mod_dc and sine
@@ -239,7 +239,7 @@ Review of the first cut
      - mod_dc ran its transient twice and its power line failed
      - serious
      - mod_dc writes its supply currents and benches/mod_dc.py works out power_mw
-     - mod_dc at every corner in both modes (run J of the README): one transient each, power_mw
+     - mod_dc at every corner in both modes (run J in the run history): one transient each, power_mw
        0.93 mW at 8 MHz and 0.32 mW at 2 MHz at tt
    * - C4
      - The whole modulator cost 5.8 s of ngspice time a clock
@@ -247,27 +247,28 @@ Review of the first cut
      - The standard cells in quant and xfer_ctl are replaced by 72 and 26 transistors of the
        project's own, clkgen is redesigned with fewer stages after each clock edge, and the
        whole-modulator decks set device bypass
-     - rusage of mod_dc at tt (run J of the README): 1.45 million Newton iterations at 8 MHz and
+     - rusage of mod_dc at tt (run J in the run history): 1.45 million Newton iterations at 8 MHz and
        1.38 million at 2 MHz (about 3,500 a clock, 25 to 30% fewer than at trtol = 1 on the previous
        K1), 4,257 s and 4,107 s with 8 runs sharing 8 cores, about 10 s a clock against an aim of
        2.5 s, so it is open. trtol = 3 became possible with the monostable K1 and the precharged
-       hold node (C1, C2); the rest of the cost is in the edges after each CLK edge (README,
-       Simulation settings and cost)
+       hold node (C1, C2); the rest of the cost is in the edges after each CLK edge (Run history,
+       Settings and cost up to run J)
    * - C5
      - The DAC middle level is off by 17.6 mV input-referred
      - serious
-     - not fixed yet
-     - integrator dac_mid_mv (run J of the README): 36.2 mV at tt, 8 MHz, and 406 mV at ss_cold
-       (open)
+     - the settled sampling branch, the held charging gates and the parked charging drains of D1 and
+       D3; dac_mid is a project row of 0.5 mV in both modes at every corner
+     - dac_mid (run K): 0.72 mV at tt, 8 MHz, 0.38 mV at tt, 2 MHz, 25.0 mV at ss_cold, 8 MHz (36.2 and
+       406 mV in run J); met only at tt and ff_cold, 2 MHz (open)
    * - C6
      - The level-shifter's spare capacitor takes charge from one virtual ground in the slow mode
      - serious
-     - not fixed in the present circuit. Tried in 70c0b9e: two switches take CX's top plate off t1
-       and hold it at VREFN in the slow mode, so neither plate moves; taken back with the mirror
-       repair of C8 because the whole modulator overran its time-out (Design failures, "Spare
-       capacitor takes charge from Vinx in the slow mode")
-     - int_offset nominal (run F of the README): -25.9 mV at 2 MHz and -13.6 mV at 8 MHz, both at
-       VCM (open). With the switches (run T): -3.6 mV at 2 MHz and -25.0 mV at 8 MHz
+     - two switches take CX's top plate off t1 and hold it at VREFN in the slow mode, so neither
+       plate moves (first tried in 70c0b9e, landed in c8b38a6 with CX at 220 fF; Design failures,
+       "Spare capacitor takes charge from Vinx in the slow mode")
+     - int_offset nominal (run F in the run history): -25.9 mV at 2 MHz and -13.6 mV at 8 MHz, both at
+       VCM (open). With the switches (run T): -3.6 mV at 2 MHz and -25.0 mV at 8 MHz. Over the 30 seeds
+       of run K the mean at VCM is -8.7 mV at 2 MHz and -19.8 mV at 8 MHz (open with the offset row)
    * - C7
      - The integrator, cmfb and bias benches do not reach the loop's worst conditions
      - serious
@@ -276,31 +277,32 @@ Review of the first cut
    * - C8
      - The pfet charging switch starves the mirror at peak current at ss_cold
      - serious
-     - not fixed in the present circuit. Node and device records at ss_cold showed the mirror
+     - landed in c8b38a6, with CX at 220 fF for the margin. Node and device records at ss_cold showed the mirror
        lagging on the falling current: its 0.5 pF gate kept Vop's current up to twice Von's late in
-       a transfer. Tried in 70c0b9e: MP1 and MP2 at W = 10.5 um, L = 0.35 um and x = 1.65 at 8 MHz;
-       taken back because the whole modulator overran its time-out at ff_cold (Design failures,
-       "Mirror gate lagged the falling current")
-     - integrator cm_end_mv (run J of the README): 57.3 mV at ss_cold, 8 MHz, where the virtual
+       a transfer. MP1 and MP2 are W = 10.5 um, L = 0.35 um, first tried in 70c0b9e and taken back
+       then for the whole modulator's time (Design failures, "Mirror gate lagged the falling
+       current")
+     - integrator cm_end_mv (run J in the run history): 57.3 mV at ss_cold, 8 MHz, where the virtual
        ground's common mode also rises about 110 mV as the short transfers start (open). With the
-       repair (run H): 34.0 mV at ss_cold, 8 MHz, and cm_error at most 7.9 mV against 22.0 mV
+       repair (run H): 34.0 mV at ss_cold, 8 MHz, and cm_error at most 7.9 mV against 22.0 mV. Run K:
+       cm_end_mv at most 9.8 mV at every corner, but cm_error 30.4 mV at ss_cold, past its stretch row
    * - make sim
      - make sim runs benches of several hours
      - minor
      - make sim runs the loop bench at tt, 8 MHz and 0.4 V for 64 clocks and prints each clock's
        codes and states
-     - run L of the README (its time is in the Loop check table)
+     - run L in the run history (its time is in the Loop check table)
    * - Older netlists
      - the first DC run used the first K1 and quantizer
      - minor
-     - every figure of the README is rerun on the current netlists
+     - every figure in the run history is rerun on the current netlists
      - README results table (run J): every figure but the sine's, which run N made before the clock
        generator's redesign and the present K1 (open)
    * - CI time
      - 57 minutes with mod_dc cut at 15 minutes
      - minor
      - mod_dc runs to its end in CI
-     - run J of the README: .ci/run on a clean clone with nothing else running took 94.1 minutes and
+     - run J in the run history: .ci/run on a clean clone with nothing else running took 94.1 minutes and
        673 CPU-minutes on 8 cores and ended SIGNOFF OPEN; the eight mod_dc runs took 68 to 78
        minutes each (run G, before the strobe and operating-point repairs: 108.7 minutes, 778
        CPU-minutes). The aims of 60 minutes on 8 cores and 200 CPU-minutes are missed (open). Run H,
@@ -311,10 +313,84 @@ Review of the first cut
      - minor
      - make loop runs the whole modulator for 64 clocks at tt in both modes at u = 0 and 0.4 V, and
        benches/loop.py sets each state against the loop equations on the clock before
-     - run Q of the README (09ffed4): int1's largest one-step error is 7.5 to 14.0 mV and int2's
+     - run Q in the run history (09ffed4): int1's largest one-step error is 7.5 to 14.0 mV and int2's
        6.1 to 21.9 mV, against aims of 3 and 5 mV (missed). Int1's error follows the code, the C5
        overshoot seen in the loop. Run L, before the strobe repair, had 3 clocks of 120 at 2 MHz off
        by 41 to 58 mV because the quantizer's code changed at the next CLK edge; run Q has none
        (Design failures, "Quantizer latch flipped at the CLK edge in the slow mode"). At u = 0 many
        codes are +1 or -1 where the equations from reset give 0: the loop works off the
        integrators' per-clock errors
+
+Review of the corner work
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result so far
+   * - D1
+     - The sampling branch (a DAC switch and a transfer switch in series with 0.8 pF) was still
+       settling at the enable, so the short ramp at ss_cold crossed 0.11 ns after it and ended 321 mV
+       past zero
+     - serious
+     - int1's transfer, DAC and clear switches are tgate_wide, four times tgate's width, which puts
+       the branch's time constant near 2.3 ns at ss_cold. int2's branch already had about that and is
+       unchanged
+     - integrator cross_ns and inl_pct at the four corners in both modes (run U): the shortest ramp
+       crosses 8.50 ns after the enable at ss_cold, 8 MHz, and at least 12.7 ns at the other corners
+       at 8 MHz and 41 ns at 2 MHz. transfer_inl is met at every corner in both modes, worst 0.0986%
+       at ss_cold, 8 MHz (41.0% in run J). The "faster than K1 answers" reason of the pending list
+       was this fault
+   * - D2
+     - The level-shifter senses vxn alone, so the current at the crossing follows the virtual
+       ground's common mode and the end states spread by 10 mV over the ramps
+     - serious
+     - the balanced mirror of C8 (MP1 and MP2 W 10.5, L 0.35) is landed. Sensing the difference is
+       not done: a capacitor network onto one gate can only add vxp with a positive weight, so it
+       needs an inverting stage or a second charging pair, a change of the architecture
+     - integrator cm_end_mv at every corner (run U): at most 9.8 mV (57.3 mV at ss_cold, 8 MHz in
+       run J). The crossing common mode spans 0.875 to 0.887 V at tt, 8 MHz, against 0.906 to
+       0.943 V in the review (run W). The spread over ramps remains in dac_mid_mv (open, listed in
+       the pending list)
+   * - D3
+     - At the enable the charging drains sat at the rails and the virtual ground jumped 140 to
+       167 mV in 0.1 ns
+     - serious
+     - chg parks Mvcn1's and MP2's drains at VREFP and VREFN during the preset, and xfer_ctl's new
+       gate enable holds vg at Mth's node until the enable, in the order ge, le, ce (Design failures,
+       "Holding the charging gates cost the ramp its head start")
+     - integrator vx_jump_mv, the largest move of the virtual ground in the first nanosecond after the
+       enable on the ramp that starts nearest its crossing (run U): 57 to 105 mV over the corners,
+       72 to 74 mV at tt. What remains is mostly the charge that the level-shifter draws from vxn as
+       it connects. dac_mid_mv is met at tt, 2 MHz (0.38 mV) and ff_cold, 2 MHz (0.13 mV) and missed
+       elsewhere, 0.72 mV at tt, 8 MHz and 25.0 mV at ss_cold, 8 MHz, after three recorded repairs
+       (open)
+   * - D4
+     - K1's small decision-stage pfets behind a preamplifier gain near 1 gave an offset sigma of
+       12.5 to 14.5 mV
+     - serious
+     - three sizings tried and not kept: a 28 um2 input pair on three times the current with long
+       diode loads (gain near 4.6) and decision-stage pfets at L 0.5, the same with L 0.7, and a
+       20 um2 pair with the decision stage and buffer at their earlier sizes. Each larger K1 is slower,
+       and its delay times the crossing slope broke transfer_inl at ss_cold, so K1 keeps its earlier
+       sizing (Design failures, "Wide loads gave K1 no preamplifier gain")
+     - int_offset over 30 seeds at tt: -45.5 mV with sigma 6.3 to 7.3 mV for the first sizing (run Y)
+       and -53.2 mV with 7.3 to 8.5 mV for the third (run V), against -79.5 mV in run J; with the
+       first sizing, mismatch on zcd alone gave every figure within 1.5 mV of mismatch everywhere
+       over 6 seeds (run Y), so nearly all the sigma is K1's. The product's figure is in the README
+       (open)
+   * - D5
+     - The whole modulator takes about 3,500 Newton iterations a clock, and CI 94 minutes
+     - serious
+     - make cost prints iterations and timepoints a clock. clkgen was found not to be the cost
+       (Design failures, "The clock generator was not the whole modulator's cost") and is unchanged.
+       KLU is set in the whole-modulator decks, where it takes about a quarter off the time of an
+       iteration, and not in the single-integrator benches, where it was three to seven times slower
+     - make cost at tt (run U): 3,700 iterations a clock at 8 MHz and 3,839 at 2 MHz with the
+       repaired integrators, against the aim of 1,750 (open); with ideal phase sources in place of
+       clkgen, 3,470 (run Z). CI time in the README

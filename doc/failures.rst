@@ -89,7 +89,7 @@ whole modulator's by about 19% over 16 clocks at tt (scratch runs).
 The whole modulator of 468 transistors still costs 10.1 s of ngspice time a clock over its first 18
 clocks at tt and 8 MHz (968 accepted and 413 rejected timepoints and 4,684 Newton iterations a
 clock), and 700 of those timepoints fall within 7.5 ns of a CLK rise or 10 ns of a CLK fall. In CI
-(run D of the README), on 8 cores shared with other runs, every one of the eight mod_dc runs reached
+(run D in the run history), on 8 cores shared with other runs, every one of the eight mod_dc runs reached
 its 100-minute limit unfinished, and the whole run took 129 minutes and 967 CPU-minutes. The CI
 service finished them within its 75-minute run (run C). Run to their end outside CI, each took 61 to
 66 CPU-minutes (run M). ngspice's default trtol of 7 would halve the cost and a chgtol of 1e-14
@@ -110,7 +110,7 @@ ground only about 400 mV below zero on those steps, the charging current at that
 and the virtual ground crosses zero about 0.5 ns after the enable rises, at about 290 mV/ns, against
 about 7 mV/ns on a typical transfer at tt. K1 needs about 1.1 ns at ss_cold, so the virtual ground
 overshoots to about 118 mV, while its common mode rises by about 110 mV. inl_pct read 41% at 8 MHz
-and 19% at 2 MHz at ss_cold (run G of the README).
+and 19% at 2 MHz at ss_cold (run G in the run history).
 
 Two more scratch records of the bench's first 14 clocks at ss_cold, 8 MHz, separate the causes. With
 K1's reset driven by a pulse that ends 1.5 ns before the charging enable rises, k1 rose at the same
@@ -118,7 +118,7 @@ moment as with its own reset, 1.3 ns after the crossing, so the release is not t
 needs that long at ss_cold. The common-mode rise came from the mirror (next note); in the same
 record the level-shifter passed only 0.43 of Vinx's fall to the gates during the first nanosecond of
 the transfer, so the gates were still about 0.2 V above Mth's node at the crossing. With the mirror
-balanced and x = 1.65 (run H of the README, since taken back), inl_pct at ss_cold read 26.0% at
+balanced and x = 1.65 (run H in the run history, since taken back), inl_pct at ss_cold read 26.0% at
 8 MHz and 10.9% at 2 MHz. It stays open: the short transfers still reach the crossing about 0.5 ns after
 the enable, faster than K1 answers at ss_cold. A cap on the starting current, a faster K1 at
 ss_cold, or more of Vinx's move reaching the gates are the remedies in view.
@@ -133,7 +133,7 @@ currents recorded in a scratch run of the integrator bench's first 14 clocks at 
 rose, and 43 against 21 uA 1.4 ns after it. The extra charge on Vop raised the output common mode,
 and the virtual ground's with it, by about 110 mV. The level-shifter senses Vinx alone, so the gates
 stayed high and the current at the crossing stayed large. The same excess ended the long transfers
-sooner, so transfer_margin_8m's 10.29 ns at ss_hot (run G of the README) rested on it. This is
+sooner, so transfer_margin_8m's 10.29 ns at ss_hot (run G in the run history) rested on it. This is
 review finding C8 seen on the falling current.
 
 The repair tried in 70c0b9e made MP1 and MP2 W = 10.5 um, L = 0.35 um: the same W/L and 1/8 of the
@@ -142,30 +142,34 @@ With x left at 1.42 the longest 8 MHz transfers no longer ended in time at ss_ho
 (margin_ns -0.22 and -0.21 ns), so CX went from 52 to 110 fF, which makes x 1.65 at 8 MHz. Scratch
 runs of the integrator bench at 8 MHz on the balanced mirror gave, for x = 1.6, 1.65, 1.7 and 1.8,
 margin_ns at ss_hot of 8.9, 11.8, 14.4 and 19.0 ns and inl_pct at tt of 0.117, 0.108, 0.124 and
-0.154%. In run H of the README (.ci/run on that commit) inl_pct fell at every corner but ff_cold at
+0.154%. In run H in the run history (.ci/run on that commit) inl_pct fell at every corner but ff_cold at
 2 MHz (to 0.117% and 0.081% at tt, 7.7% and 0.135% at ss_hot and 26.0% and 10.9% at ss_cold, at 8
 and 2 MHz), margin_ns at 8 MHz rose to at least 11.79 ns and cm_error fell to 8 mV or less, while
 dac_mid_mv at tt, 8 MHz rose from 35.5 to 42.0 mV; but one whole-modulator run overran its time-out
 ("Repaired circuit overran the whole-modulator time-out", below), so the mirror, CX and the switches
 of the next note are back as they were in 09f7485 until the whole modulator costs less.
+They landed again in c8b38a6 with the settled sampling branch and the held charging gates, and with
+CX at 220 fF ("Holding the charging gates cost the ramp its head start"), once KLU had made the
+whole-modulator runs shorter.
 
 Spare capacitor takes charge from Vinx in the slow mode
 -------------------------------------------------------
 
 With SPD = 0, CX sits between t1 and Mth's node while t1 moves between VREFN in the preset and Vinx
 in the transfer, so each transfer takes CX (Vinx - VREFN) from vxn alone (review finding C6).
-int_offset's nominal figure at 2 MHz and VCM reads -25.9 mV (run F of the README) and, with CX
+int_offset's nominal figure at 2 MHz and VCM reads -25.9 mV (run F in the run history) and, with CX
 enlarged to 110 fF for the mirror repair, read -50.7 mV (scratch run). The repair tried in 70c0b9e
 added two switches that take CX's top plate off t1 and hold it at VREFN in the slow mode, while its
-bottom plate stays on Mth's node, so neither plate moves: the figure was -3.6 mV (run T of the
-README). At 8 MHz it moved from -13.6 to -25.0 mV with x = 1.65, whose crossing current and
+bottom plate stays on Mth's node, so neither plate moves: the figure was -3.6 mV (run T in the
+run history). At 8 MHz it moved from -13.6 to -25.0 mV with x = 1.65, whose crossing current and
 overshoot are larger. The switches were taken back with the mirror (previous note).
+They landed again with it in c8b38a6.
 
 Transfer margin at ss_hot
 -------------------------
 
 At ss, 1.7 V, 85 C the last transfers of the 8 MHz integrator bench end 47 ns into p2, which left
-8.5 ns against the 10 ns the row asks on the first netlists, and 9.06 ns in run D of the README.
+8.5 ns against the 10 ns the row asks on the first netlists, and 9.06 ns in run D in the run history.
 Mvcn1 is in weak inversion at the crossing, so the current at the same overdrive falls as n kT/q
 grows. It is open: a larger VCM - Vdcsh at 8 MHz, or a bias for Mth that rises with temperature, are
 the remedies in view.
@@ -235,7 +239,7 @@ before the bench's feedback window became a pulse source).
 Repaired circuit overran the whole-modulator time-out
 -----------------------------------------------------
 
-Run H of the README (.ci/run on a clean clone of 70c0b9e, with the repairs of "Mirror gate lagged
+Run H in the run history (.ci/run on a clean clone of 70c0b9e, with the repairs of "Mirror gate lagged
 the falling current" and "Spare capacitor takes charge from Vinx in the slow mode") ended SIGNOFF
 FAIL after 115.9 minutes: mod_dc at ff_cold, 8 MHz had not finished when signoff's 100-minute
 time-out for that bench stopped it, so dc_error had no value there. The seven other mod_dc runs took
@@ -257,7 +261,7 @@ one-step prediction by 56 to 107 mV in 4 of 60 clocks at u = 0.4 V and by 44 to 
 where its other errors stay within about 15 mV; at 8 MHz no clock showed it. In each of those clocks
 the code read late in phase 2 had changed 1.5 ns after the next CLK rise (from +1 to 0 or -1 in 7 of
 the 9, from -1 to 0 or +1 in the other 2), and int2 took the changed code. On the present netlists
-(run L of the README) the code changed in 3 clocks at u = 0 and 1 at u = 0.4 V, of which 3 moved
+(run L in the run history) the code changed in 3 clocks at u = 0 and 1 at u = 0.4 V, of which 3 moved
 int2 by 41 to 58 mV. A record of the quantizer's nodes (a scratch run of the 70c0b9e deck to clock
 36) shows the low StrongARM's outputs, latched for 250 ns, swapping within the first time step after
 the CLK edge, 0.1 ns long, which followed a step of 38 ns; the SR latch then took the new state. The
@@ -278,7 +282,7 @@ in one clock int2's two outputs crossed while strb was still at 1.06 V.
 clkgen now makes strb = NOR(p1, CLK, p2), high only in the gap of about 1.9 ns at tt between p1
 going off after the CLK fall and p2 coming on. The StrongARMs decide in its first 0.3 ns, the SR
 latches hold the code from then on, and the comparators are in reset, with one state only, at every
-CLK edge and while pre1 presets int2 (four more transistors). Run Q of the README (make loop on
+CLK edge and while pre1 presets int2 (four more transistors). Run Q in the run history (make loop on
 09ffed4) finds no code change in phase 1 in any of the 248 clocks, where run L found 4, and int2's
 largest one-step error at 2 MHz fell from 58.4 and 40.9 mV to 21.9 and 15.0 mV, at the same number
 of Newton iterations within 1%.
@@ -299,6 +303,78 @@ the ff_cold, 2 MHz deck starts at 206 mA, and with it every deck starts with clk
 0.21 to 0.66 mA from VDD. Where the two starting points differ otherwise, they differ in nodes that
 the reset clocks set before any measured clock: the integrators' capacitor plates and outputs, K1's
 decision stage and the quantizer's comparators. The whole-modulator decks (mod_dc, loop, sine) now
-set gminsteps = 0. In run J of the README, source stepping completed at ss_cold and ff_cold, and
+set gminsteps = 0. In run J in the run history, source stepping completed at ss_cold and ff_cold, and
 failed at tt and ss_hot, where ngspice's transient operating point took over; every mod_dc run
 started with clkgen at its rails and 0.19 to 0.66 mA from VDD.
+Integrator bench opened the DAC early
+-------------------------------------
+
+The integrator bench opened the DAC switches 1 ns before p2 ended and read the step after that. With
+int1's DAC switches four times wider (the sampling-branch repair below), their opening injected up to
+33 mV input-referred into the step at v = +1 and -1. The quantizer gates the DAC selects with p2, so
+the bench now closes its DAC window with p2 as well.
+
+Sampling branch still settling at the enable
+--------------------------------------------
+
+Cs reached the virtual ground through one DAC switch and one transfer switch in series, about 4 ns of
+time constant with 0.8 pF at tt and 9 ns at ss_cold against a preset of about 4 ns, so on the short
+ramps (u = -0.65 V, v = +1) the late charge carried the virtual ground over zero within 0.11 ns of the
+enable at ss_cold and the transfer ended 321 mV past zero. int1's transfer and DAC switches are now a
+transmission gate four times tgate's width (tgate_wide), which puts the time constant near 2.3 ns at
+ss_cold. The shortest ramp now crosses 8.5 ns after the enable at ss_cold, and inl_pct at ss_cold
+fell from 41.0% and 19.2% to under 0.1% in both modes. int2's branch (0.25 pF with 1 pF) already had
+about that time constant and is unchanged.
+
+Holding the charging gates cost the ramp its head start
+-------------------------------------------------------
+
+The level-shifter was connected through the preset, so the charging gates followed the preset's
+disturbance and Mvcn2 carried up to 177 uA before the enable, and at the enable MP2's drain sat at
+VDD and Mvcn1's at 0 V, so the virtual ground jumped 140 to 167 mV within 0.1 ns. xfer_ctl now gives a
+gate enable (ge) that holds vg at Mth's node until the enable and then releases it before le connects
+the level-shifter, and chg parks Mvcn1's and MP2's drains at VREFP and VREFN during the preset. The
+order ge, le, ce matters: with t1 and t2 already on vxn while vg is held, C1 and C2 would be
+recharged and lose the shift. Without the old kick and with the balanced mirror, the longest 8 MHz
+ramp at tt took 40 ns against 21 ns, and the margin at ss_hot fell below its row with CX at 110 fF.
+CX is now 220 fF (x = 2.09 at 8 MHz), which restores 19.95 ns at ss_hot.
+
+Clear left a tenth of the last step
+-----------------------------------
+
+The integrator bench clears Ci in every phase 1. A plain switch into 4 pF has a time constant near
+24 ns at ss, so about 10% of the previous step stayed for the next transfer at 8 MHz, which read as a
+gain of 0.27 and 1.4% of nonlinearity once the sampling branch settled. int1's clear switches are now
+tgate_wide. In the modulator the clear acts only in reset.
+
+Wide loads gave K1 no preamplifier gain
+---------------------------------------
+
+K1's preamplifier loads (nfet_01v8_lvt W 4, L 0.5) had a transconductance equal to the input pair's,
+a gain of 0.97, so the decision stage's small pfets counted in full at the input and the offset sigma
+was 12.5 to 14.5 mV. Long, narrow loads (W 1.5, L 2) at about 0.5 V of overdrive give a gain near 4.6.
+Larger decision-stage pfets (W 4 and 3.4, L 1) were tried on a stand-alone K1 bench and took K1's
+delay from 1.28 to 2.1 to 2.8 ns at 10 mV/ns, which returns as nominal offset one to one, so the pfets
+only went to L 0.5. Loads of W 1 at L 2 left 0.04 V across the input pair at ss_hot, W 1.5 leaves
+0.13 V.
+
+The clock generator was not the whole modulator's cost
+-----------------------------------------------------
+
+clkgen alone with its loads takes about 1,600 Newton iterations a clock, so it looked like 44% of the
+whole modulator's 3,512. Three redesigns (four RC delays in parallel from CLK, MIM delay capacitors in
+place of MOS, and devices that short each delay resistor once its gate has tripped) saved at most 1%
+of its own iterations, and the whole modulator with clkgen replaced by ideal phase sources of the
+same timing still took 3,470 a clock. The points fall after each phase edge, where the integrators,
+switches and quantizer answer it, and at each integrator's crossing, about 60 to 70 accepted points a
+group. clkgen is unchanged.
+
+Reset leaves the integrator states to the solver
+------------------------------------------------
+
+In reset, int2's differential output sits at 48 to 86 mV rather than zero, and two transient
+operating points differ there by about 10 mV, because the clear shorts Ci while the virtual grounds
+float. With KLU in place of the default sparse solver the states after reset differed by 5 to 11 mV,
+and one 2 MHz mod_dc code of 128 changed (error_pct 0.39% against 0.00%), so KLU is not used. It was
+also at least three times slower on the integrator bench and seven times on int_offset. The reset
+itself is not repaired yet.
