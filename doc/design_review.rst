@@ -382,8 +382,8 @@ Review of the corner work
      - int_offset over 30 seeds at tt: -45.5 mV with sigma 6.3 to 7.3 mV for the first sizing (run Y)
        and -53.2 mV with 7.3 to 8.5 mV for the third (run V), against -79.5 mV in run J; with the
        first sizing, mismatch on zcd alone gave every figure within 1.5 mV of mismatch everywhere
-       over 6 seeds (run Y), so nearly all the sigma is K1's. The product's figure is in the README
-       (open)
+       over 6 seeds (run Y), so nearly all the sigma is K1's. With K1's earlier sizing, run K reads
+       -70.0 mV, sigma 12.2 to 14.0 mV (open)
    * - D5
      - The whole modulator takes about 3,500 Newton iterations a clock, and CI 94 minutes
      - serious
@@ -393,4 +393,6 @@ Review of the corner work
        iteration, and not in the single-integrator benches, where it was three to seven times slower
      - make cost at tt (run U): 3,700 iterations a clock at 8 MHz and 3,839 at 2 MHz with the
        repaired integrators, against the aim of 1,750 (open); with ideal phase sources in place of
-       clkgen, 3,470 (run Z). CI time in the README
+       clkgen, 3,470 (run Z). Run K (.ci/run on a clean clone, KLU in the whole-modulator decks) took
+       91.6 minutes and 655.6 CPU-minutes, against 94.1 and 673 in run J, with the mod_dc runs at 63
+       to 71 minutes each (open)

@@ -375,6 +375,7 @@ Reset leaves the integrator states to the solver
 In reset, int2's differential output sits at 48 to 86 mV rather than zero, and two transient
 operating points differ there by about 10 mV, because the clear shorts Ci while the virtual grounds
 float. With KLU in place of the default sparse solver the states after reset differed by 5 to 11 mV,
-and one 2 MHz mod_dc code of 128 changed (error_pct 0.39% against 0.00%), so KLU is not used. It was
-also at least three times slower on the integrator bench and seven times on int_offset. The reset
-itself is not repaired yet.
+and one 2 MHz mod_dc code of 128 changed (error_pct 0.39% against 0.00%, run Z). The difference
+comes from the state after reset, not from the solver's accuracy, so the whole-modulator decks use
+KLU for its shorter iterations. It was at least three times slower on the integrator bench and seven
+times on int_offset, which keep the default solver. The reset itself is not repaired yet.
