@@ -81,7 +81,7 @@ def transfers(time, waves, vdd):
             "se": se[-1] if len(se) else None,
             "u": value_at(time, waves["inp"] - waves["inn"], start - 3e-9),
             "step": value_at(time, waves["vop"] - waves["von"], probe),
-            "vx": value_at(time, waves["vxp"] - waves["vxn"], probe),
+            "vx": value_at(time, vx, probe),
             "cm": value_at(time, (waves["vop"] + waves["von"]) / 2, probe),
             "ce_rise": enable,
             "cross": zeros[-1] if len(zeros) else None,

@@ -44,8 +44,8 @@ cql ql 0 5f
 * device bypass, as in the other whole-modulator decks
 .option bypass=1
 
-* klu in place of the default sparse solver takes about a quarter off the time of an iteration of the
-* whole modulator; it is slower on the single-integrator benches, which do not set it
+* klu in place of the default sparse solver shortens an iteration of the whole modulator, by about a
+* quarter with two runs on the machine and less with eight; the single-integrator benches do not set it
 .option klu
 
 * gmin stepping off: the operating point comes from source stepping, the supplies ramped up from

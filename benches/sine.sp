@@ -31,11 +31,11 @@ xdut inp inn clk spd rst_n qh ql vcm vrefp vrefn vdd 0 dsm
 .tran 1n {(2 + settle + points)*period} 0 {period}
 
 * device bypass takes about a third off the cost of a whole-modulator clock; its effect on the figures
-* is in the README
+* is in the run history (doc/runs.rst)
 .option bypass=1
 
-* klu in place of the default sparse solver takes about a quarter off the time of an iteration of the
-* whole modulator; it is slower on the single-integrator benches, which do not set it
+* klu in place of the default sparse solver shortens an iteration of the whole modulator, by about a
+* quarter with two runs on the machine and less with eight; the single-integrator benches do not set it
 .option klu
 
 * gmin stepping off: the operating point comes from source stepping, the supplies ramped up from
