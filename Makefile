@@ -33,15 +33,17 @@ sim: netlist
 sine: netlist
 	signoff sim $(CONFIG) sine --corner tt --at spd=0,1 --out build/signoff/sine
 
-# the integrator, cmfb and bias benches with no step limit against a 0.05 ns limit, at tt. signoff sim
-# exits 1 when a row misses in the other mode, so its status is not kept; steps.py and grep fail on a
-# missing record
+# the integrator, cmfb, bias and int_offset benches with no step limit against a 0.05 ns limit, at
+# tt. signoff sim exits 1 when a row misses in the other mode, so its status is not kept; steps.py and
+# grep fail on a missing record
 steps: netlist
 	-signoff sim $(CONFIG) integrator integrator_fine --corner tt --at spd=0,1 --out build/signoff/steps -j 4
 	$(PYTHON) benches/steps.py build/signoff/steps/spec
 	-signoff sim $(CONFIG) cmfb cmfb_fine bias bias_fine --corner tt --out build/signoff/steps_more -j 4
 	grep -H "settle_cycles\|cm_error_mv" build/signoff/steps_more/spec/cmfb/tt/post.log build/signoff/steps_more/spec/cmfb_fine/tt/post.log
 	grep -H "start_us" build/signoff/steps_more/spec/bias/tt/run.log build/signoff/steps_more/spec/bias_fine/tt/run.log
+	-signoff sim $(CONFIG) int_offset int_offset_fine --corner tt --samples 0 --out build/signoff/steps_offset -j 2
+	grep -H "offset_" build/signoff/steps_offset/spec/int_offset/tt/post.log build/signoff/steps_offset/spec/int_offset_fine/tt/post.log
 
 # the whole modulator for 64 clocks at tt in both modes at u = 0 and 0.4 V, each integrator's state
 # against its one-step prediction from the loop equations (benches/loop.py)

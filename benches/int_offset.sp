@@ -54,14 +54,22 @@ xr2n r2n vcm vdd 0 vdd 0 tgate
 .save v(clk) v(p2) v(xi1.vop) v(xi1.von) v(xi1.vxp) v(xi1.vxn) v(xi1.k1) v(xi1.ce) v(xi1.se) v(inp) v(inn)
 
 * the 8 MHz mode, then the same sample again in the 2 MHz mode
+* no step limit unless a wrapper deck sets fine before this block
 .control
 set num_threads=1
-tran 0.1n 1.53u 0 125n
+if $?fine
+  set limit8 = 0.05n
+  set limit2 = 0.05n
+else
+  set limit8 = 125n
+  set limit2 = 500n
+end
+tran 0.1n 1.53u 0 $limit8
 rusage all
 wrdata int_offset_8m.txt v(clk) v(p2) v(xi1.vop) v(xi1.von) v(xi1.vxp) v(xi1.vxn) v(xi1.k1) v(xi1.ce) v(xi1.se) v(inp) v(inn)
 alterparam mode=0
 reset
-tran 0.1n 6.05u 0 500n
+tran 0.1n 6.05u 0 $limit2
 rusage all
 wrdata int_offset_2m.txt v(clk) v(p2) v(xi1.vop) v(xi1.von) v(xi1.vxp) v(xi1.vxn) v(xi1.k1) v(xi1.ce) v(xi1.se) v(inp) v(inn)
 .endc

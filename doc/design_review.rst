@@ -213,7 +213,8 @@ Review of the first cut
        at tt 8 MHz and 0.201 ns at 2 MHz, at most 0.225 ns at any corner, and 42 of 42 transfers
        cross at every corner in both modes. At ss_cold the short transfers still overshoot by over
        100 mV because they reach the crossing faster than K1 answers (open, listed under
-       transfer_inl)
+       transfer_inl). Run K: at most 0.321 ns at ss_cold, 2 MHz, where K1's lower bias in the slow mode
+       makes k1 rise 1.8 to 2.6 times as slowly as at 8 MHz (open, listed as k1_rise_aim)
    * - C2
      - The transfer's end depended on the step: 41 of 62 codes changed between a 0.5 and a 10 ns
        limit
@@ -234,7 +235,9 @@ Review of the first cut
        finds no code change in phase 1 in 248 clocks. Run R (the loop bench at tt, 8 MHz, 0.4 V with
        a 0.05 ns limit, against run Q): the one-step figures agree within 0.45 mV; the states differ
        by at most 3.2 mV until clock 9, where int2 reads 19.5 and 23.6 mV near the 25 mV threshold
-       and the codes part
+       and the codes part. On the circuits of run K (run AD): 58 of 58 transfers end at K1's edge
+       with either setting in both modes, the end states differ by at most 0.70 mV at 8 MHz and
+       1.45 mV at 2 MHz, and int_offset's six offsets by at most 0.21 mV
    * - C3
      - mod_dc ran its transient twice and its power line failed
      - serious
@@ -259,7 +262,10 @@ Review of the first cut
      - the settled sampling branch, the held charging gates and the parked charging drains of D1 and
        D3; dac_mid is a project row of 0.5 mV in both modes at every corner
      - dac_mid (run K): 0.72 mV at tt, 8 MHz, 0.38 mV at tt, 2 MHz, 25.0 mV at ss_cold, 8 MHz (36.2 and
-       406 mV in run J); met only at tt and ff_cold, 2 MHz (open)
+       406 mV in run J); met only at tt and ff_cold, 2 MHz (open). At the slow corners the middle
+       level's DAC switch, which passes VCM, lags the ramp most (run AC): doubling it took ss_cold,
+       8 MHz to 5.15 mV and tt to -5.85 mV, and doubling all six DAC switches gave 11.2 mV at ss_cold
+       and 1.18 mV at tt (open)
    * - C6
      - The level-shifter's spare capacitor takes charge from one virtual ground in the slow mode
      - serious
@@ -395,4 +401,7 @@ Review of the corner work
        repaired integrators, against the aim of 1,750 (open); with ideal phase sources in place of
        clkgen, 3,470 (run Z). Run K (.ci/run on a clean clone, KLU in the whole-modulator decks) took
        91.6 minutes and 655.6 CPU-minutes, against 94.1 and 673 in run J, with the mod_dc runs at 63
-       to 71 minutes each (open)
+       to 71 minutes each (open). Looser tolerances (run AA) take the cost bench to 1,740 (chgtol
+       1e-14, trtol 7) and 1,017 (ngspice's defaults) iterations a clock, but move inl_pct at tt,
+       8 MHz from 0.085% to 0.27 to 1.86% because one step spans K1's slow decision (Design failures,
+       "A long step spans K1's decision at looser tolerances"), so they are not used (open)

@@ -379,3 +379,24 @@ and one 2 MHz mod_dc code of 128 changed (error_pct 0.39% against 0.00%, run Z).
 comes from the state after reset, not from the solver's accuracy, so the whole-modulator decks use
 KLU for its shorter iterations. It was at least three times slower on the integrator bench and seven
 times on int_offset, which keep the default solver. The reset itself is not repaired yet.
+
+A long step spans K1's decision at looser tolerances
+----------------------------------------------------
+
+Looser tolerances would halve the cost of every bench: on 18 clocks of the whole modulator at tt and
+8 MHz, chgtol 1e-14 with trtol 7 took 1,740 Newton iterations a clock and ngspice's defaults (trap,
+trtol 7, chgtol 1e-14) 1,017, against 3,719 with the configuration's settings (run AA). The
+integrator bench does not hold its figures under them: at tt and 8 MHz inl_pct went from 0.085% to
+0.27% with trtol 7 alone, 1.37% with chgtol 1e-14, 1.86% with both and 1.14% with trap, and
+dac_mid_mv from 0.72 to as much as 11.4 mV. K1's decision stage does not regenerate near the
+crossing: the node that drives its output inverter rises at about 0.3 V/ns for 3 ns before the
+inverter flips, so the step grows on that smooth approach, and with the looser settings one step of
+1.1 to 1.2 ns spans the inverter's edge, xfer_ctl's hold, le and ce together. The implicit step
+applies the end-of-step current to the whole step, so the virtual ground stays where it was when the
+step began, and 17 of the bench's 49 transfers end 3 to 12 mV early. Capacitors of 10 to 20 fF on
+K1's and xfer_ctl's nodes did not make the looser runs match (inl_pct 0.22% to 2.07%), and 10 fF on
+K1's decision nodes moved the integrator bench's offset_mv at the configuration's settings from 31
+to 40 mV. The configuration keeps gear, chgtol 1e-15 and trtol 3. The transfer ends on a ramp of
+about 8 mV/ns at the virtual ground, so an end state within a few tenths of a millivolt needs steps
+of a few tens of picoseconds at K1's edge (a median of 20 to 70 ps over the corners and modes of run
+K with the configuration's settings), whatever K1's topology.

@@ -12,6 +12,18 @@ Runs of the corner-work repairs
 These runs made the repairs of the review of the corner work (settled sampling branch, balanced
 mirror, held charging gates, K1's sizing, the cost of a clock). All are on the transistor schematic.
 
+- **AA**: the cost bench and the integrator bench at tt on the netlists of c8b38a6 (unchanged in
+  38a755d), each deck run by hand from a copy of its ``signoff sim`` folder with one option changed,
+  up to twelve runs at once (see Tolerances tried for the cost below).
+- **AB**: ``make crossings`` on the netlists of c8b38a6 (see Crossings).
+- **AC**: the integrator bench of run K at ss_cold, tt and ss_hot, 8 MHz, run by hand from copies of
+  run K's folders with the middle level's DAC switches doubled (a second tgate_wide beside each),
+  and again with all six DAC switches doubled (see the pending list under dac_mid).
+- **AD**: the commands of ``make steps`` on the netlists of c8b38a6, with int_offset's part added,
+  each part run by its own command beside other runs rather than by the target in one go (see the
+  README's simulation settings).
+- **AF**: ``make loop`` on the netlists of c8b38a6, four runs at once beside other runs (see Loop
+  check).
 - **K**: ``.ci/run`` on a clean clone of c8b38a6 on this machine's 8 cores, with HOME unset and
   nothing else running. Its figures and time are in the README.
 - **U**: ``signoff sim`` runs on the netlists of c8b38a6: the
@@ -40,6 +52,65 @@ mirror, held charging gates, K1's sizing, the cost of a clock). All are on the t
   alone at tt and ss_cold (1,592 and 1,686 iterations a clock, non-overlap 1.64 and 2.15 ns), three
   clkgen redesigns, and mod_dc at tt with KLU (8 MHz: 0.39%, -6.25 mV, 0.934 mW, the figures of
   run J; 2 MHz: error_pct 0.39% against 0.00%, one code of 128).
+
+Tolerances tried for the cost
+-----------------------------
+
+Run AA changed one setting at a time in the decks of ``signoff sim`` (cost bench, 18 clocks at tt and
+8 MHz; integrator bench at tt). Newton iterations count the effort; the time of an iteration varied
+with the load, up to twelve runs sharing 8 cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Cost bench, Newton iterations (a clock)
+     - Accepted / rejected timepoints
+     - Integrator, 8 MHz: inl_pct, dac_mid_mv, k1_rise_ns
+   * - configuration (gear, chgtol 1e-15, trtol 3)
+     - 66,943 (3,719)
+     - 12,127 / 5,238
+     - 0.085, 0.72, 0.12
+   * - trtol 7
+     - 51,930 (2,885)
+     - 8,001 / 3,421
+     - 0.271, 0.27, 0.31 (2 MHz: 0.478, 2.34, 1.26)
+   * - chgtol 1e-14
+     - 40,820 (2,268)
+     - 5,839 / 2,308
+     - 1.372, 0.54, 0.63
+   * - method trap
+     - 46,305 (2,573)
+     - 7,362 / 3,289
+     - 1.138, 6.26, 1.77
+   * - chgtol 1e-14 and trtol 7
+     - 31,316 (1,740)
+     - 3,633 / 1,373
+     - 1.863, 11.41, 1.18
+   * - chgtol 1e-14 and trap
+     - 27,450 (1,525)
+     - 3,389 / 1,353
+     - not run
+   * - ngspice's defaults (trap, trtol 7, chgtol 1e-14)
+     - 18,297 (1,017)
+     - 2,155 / 687
+     - not run
+   * - bypass off
+     - 66,743 (3,708)
+     - 12,132 / 5,168
+     - not run
+   * - default sparse solver in place of KLU
+     - 66,581 (3,699)
+     - 12,122 / 5,240
+     - not run
+
+Bypass and KLU leave the iterations as they are and shorten each one (188 s and 183 s of ngspice time
+against 140 s for the same deck in the same batch). Every looser tolerance moves the integrator's
+figures past their limits; the cause is in the design failures ("A long step spans K1's decision at
+looser tolerances"). With chgtol 1e-14 and trtol 7, 20 fF on K1's output and on ce gave inl_pct
+2.07%, 20 fF on the two nodes before K1's output 0.94%, and 20 fF on those, hold, le and K1's decision
+nodes 0.22% with offset_mv at 119 mV; 10 fF on K1's decision nodes at the configuration's settings
+gave 0.107%, 0.17 mV and offset_mv 40.4 against 31.2 mV. The configuration's settings stay.
 
 Runs up to J
 ------------
@@ -262,6 +333,45 @@ it before ``signoff run``.
 Loop check
 ----------
 
+Run **AF** is ``make loop`` on the netlists of c8b38a6, the circuits of run K, with the same reading
+as run Q below:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode, input
+     - int1: largest, mean one-step error
+     - int2: largest, mean
+     - Newton iterations
+     - ngspice time
+   * - 8 MHz, u = 0
+     - 9.9 mV, -3.6 mV
+     - 18.2 mV, -16.7 mV
+     - 242,056
+     - 822 s
+   * - 8 MHz, u = 0.4 V
+     - 6.8 mV, -3.2 mV
+     - 17.8 mV, -16.7 mV
+     - 245,050
+     - 871 s
+   * - 2 MHz, u = 0
+     - 7.9 mV, +0.0 mV
+     - 2.6 mV, -2.0 mV
+     - 244,885
+     - 880 s
+   * - 2 MHz, u = 0.4 V
+     - 4.1 mV, +0.4 mV
+     - 3.1 mV, -2.4 mV
+     - 248,060
+     - 870 s
+
+Against run Q, int1's largest error fell in every case and int2 meets its 5 mV aim at 2 MHz. At
+8 MHz int2 now loses a nearly constant 16.7 mV a clock, where run Q had +4.8 mV. The cause is not
+traced. int2 shares cbsc_core with int1, so the corner-work repairs changed int2 as well, and the
+integrator bench measures int1 alone. A constant error of int2 acts as an offset at int2, which the first
+integrator's gain divides when referred to the input, and mod_dc's figures of run K are met. int1
+still misses its 3 mV aim.
+
 Run **Q** is ``make loop`` on the netlists of 09ffed4: the whole modulator from reset for 64 clocks at
 tt, in both modes, at u = 0 and 0.4 V, the four runs at once on this machine's 8 cores.
 ``benches/loop.py`` reads int1's state from int2's sampling capacitor late in phase 2, int2's output
@@ -322,6 +432,70 @@ failures, "Quantizer latch flipped at the CLK edge in the slow mode". Run L took
 
 Crossings
 ---------
+
+Run **AB** is ``make crossings`` on the netlists of c8b38a6, the circuits of run K, with up to three
+runs at once beside other runs. Run X below was the same on the circuits before the corner-work
+repairs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, figure (row)
+     - ff_hot_low: ff, 1.7 V, 85 C, low R and C
+     - ss_cold_low_rc: ss, 1.7 V, -40 C, low R and C
+     - ff_cold_high_rc: ff, 1.9 V, -40 C, high R and C
+   * - tgate ron_max_kohm (tgate_ron, <= 6)
+     - 2.16
+     - 5.78
+     - 1.61
+   * - tgate leak_mv (tgate_leak, <= 0.1)
+     - 0.0047
+     - 0.0002
+     - 0.0002
+   * - bias start_us (bias_startup, <= 5)
+     - 0.056
+     - 0.226
+     - 0.124
+   * - cmfb settle_cycles (cmfb_settle, <= 16)
+     - 10
+     - 10
+     - 10
+   * - cmfb cm_error_mv (cm_error, <= 30)
+     - 9.1
+     - 28.5
+     - 22.8
+   * - integrator margin_ns, 8 / 2 MHz (>= 10 / 40)
+     - 30.4 / 161.8
+     - 35.9 / 167.0
+     - 34.2 / 147.3
+   * - integrator inl_pct, 8 / 2 MHz (transfer_inl, <= 0.1)
+     - 0.102 / 0.079 (missed at 8 MHz)
+     - 0.118 / 0.107 (missed)
+     - 0.069 / 0.080
+   * - integrator stop_ns, 8 / 2 MHz (transfer_stop, <= 3)
+     - 0.55 / 0.58
+     - 0.65 / 0.68
+     - 0.41 / 0.45
+   * - integrator dac_mid_mv, 8 / 2 MHz (dac_mid, <= 0.5)
+     - 0.04 / 1.02
+     - 30.4 / 5.80
+     - 4.03 / 0.16
+   * - integrator cross_ns, 8 / 2 MHz
+     - 13.6 / 49.2
+     - 6.33 / 25.9
+     - 12.3 / 67.3
+   * - loop, 8 MHz, 0.4 V: largest one-step error of int1 / int2
+     - 10.5 / 29.2 mV
+     - 9.6 / 38.1 mV
+     - 5.7 / 16.1 mV
+
+Every row met at the four corners in run K is met at the crossings except transfer_inl, which
+misses at ss_cold_low_rc in both modes (0.118% and 0.107%) and by 0.002% at ff_hot_low, 8 MHz, where
+the four corners hold it with 0.0986% at worst. The shortest ramp crosses 6.33 ns after the enable
+at ss_cold_low_rc, 8 MHz, against 8.50 ns at ss_cold. dac_mid misses as it does at the corners,
+most at ss_cold_low_rc (30.4 mV). The loop still converts at every crossing, with int1's one-step
+error at most 10.5 mV, but int2's now reads -13.7 to -31.9 mV on average against the loop
+equations, where run X had at most 10.5 mV. The loop runs took 566 to 682 s of ngspice time.
 
 Run **X** is the four signoff sim commands of ``make crossings``, run one by one on the netlists of
 09ffed4 (the switch and bias benches, which hold no clkgen, before clkgen's last change): each

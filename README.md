@@ -91,6 +91,7 @@ Figures beside the rows, from the same runs:
 | Output common mode at the transfer's end (cm_end_mv) | 2.8 mV | 6.2 mV | 9.8 mV at ff_cold, 2 MHz | K |
 | K1 rise, 10 to 90% (k1_rise_ns), aim 0.3 ns | 0.120 ns | 0.228 ns | 0.321 ns at ss_cold, 2 MHz | K |
 | Bitstream offset at zero input (mod_dc offset_mv) | -12.5 mV | 0 mV | -18.75 mV at ss_hot and ss_cold, 8 MHz | K |
+| Largest one-step error against the loop equations, int1 / int2 (make loop, u = 0 and 0.4 V), aims 3 / 5 mV | 9.9 / 18.2 mV | 7.9 / 3.1 mV | 10.5 / 38.1 mV at the corner crossings, 8 MHz (run AB) | AF |
 | Newton iterations a clock of the whole modulator (make cost) | 3,700 | 3,839 | 4,217 at ff_cold, 8 MHz | U |
 | Sine at -5 dBFS, 1024 clocks: fitted amplitude, SNDR of that record | -4.98 dBFS, 68.9 dB | -4.96 dBFS, 76.7 dB | | N, older netlists |
 
@@ -102,6 +103,12 @@ Runs:
   with its 30 fixed seeds at tt. The figures are read from the run's records and report.
 - **U**: `make cost`'s bench on the same netlists at tt in both modes, and at ss_hot and ff_cold at
   8 MHz, two runs at once.
+- **AA**: the cost and integrator benches at tt on the same netlists, with one tolerance changed at
+  a time (doc/runs.rst, "Tolerances tried for the cost").
+- **AB**: `make crossings` on the same netlists: each block's shortest bench at the three corner
+  crossings that the specification's ranges allow and its four corners leave out.
+- **AD**: `make steps` on the same netlists (see Simulation settings).
+- **AF**: `make loop` on the same netlists.
 - **N**: `make sine` on netlists older than the present clock generator and K1. The sine has not
   been run since, and the SNDR of a 1024-clock record is not the specification's figure, which
   comes from the model's 16384-point spectra (`doc/sine_8m.png`, `doc/sine_2m.png`).
@@ -114,6 +121,10 @@ with the figures above, and the rows of the model, dsm_ctrl and its flow have no
 The planted fault (tests/faults/vls_mode_swapped.patch, the level-shifter's mode inputs swapped) was
 caught: with it, transfer_margin_8m read -0.17 ns at tt with 1 of 42 transfers crossing, and
 -0.15 to -0.22 ns at the other corners, against 19.95 ns or more without it.
+
+At the corner crossings (run AB) every row met at the four corners holds except transfer_inl, which
+reads 0.118% at 8 MHz and 0.107% at 2 MHz at ss, 1.7 V, -40 C with low passives, and 0.102% at ff,
+1.7 V, 85 C, 8 MHz. doc/runs.rst has every crossing figure.
 
 Every open row, with its best figure and the attempts made, and every part of the specification not
 built yet is listed in `signoff/pending`, which CI prints before `signoff run`.
@@ -157,19 +168,24 @@ the default sparse solver, and `gminsteps = 0`, so that their operating point co
 stepping, or where that fails from ngspice's transient operating point. KLU is not set in the
 single-integrator benches, where it was three to seven times slower.
 
-`make steps` runs the integrator bench at tt without a step limit and with a 0.05 ns limit. On the
-repaired integrators (run W) every one of 58 transfers ends at K1's edge in both modes with either
-setting, and the end states differ by at most 1.11 mV input-referred at 8 MHz and 1.44 mV at 2 MHz:
+`make steps` runs the integrator, cmfb, bias and int_offset benches at tt without a step limit and
+with a 0.05 ns limit. On the circuits of run K (run AD) every one of 58 integrator transfers ends at
+K1's edge in both modes with either setting, and the end states differ by at most 0.70 mV
+input-referred at 8 MHz and 1.45 mV at 2 MHz:
 
-| Mode | margin_ns, no limit / 0.05 ns | inl_pct | dac_mid_mv |
+| Bench, mode | Figure | No limit | 0.05 ns |
 |---|---|---|---|
-| 8 MHz | 31.40 / 31.07 | 0.084 / 0.071 | 1.36 / 1.39 |
-| 2 MHz | 154.77 / 153.06 | 0.070 / 0.072 | 0.11 / 0.25 |
+| integrator, 8 MHz | margin_ns, inl_pct, dac_mid_mv | 31.23, 0.085, 0.72 | 30.89, 0.081, 0.69 |
+| integrator, 2 MHz | margin_ns, inl_pct, dac_mid_mv | 153.92, 0.086, 0.38 | 152.21, 0.084, 0.41 |
+| int_offset, 8 MHz | offset at VCM, +20 mV, -20 mV | -17.53, -17.96, -15.73 mV | -17.57, -18.05, -15.52 mV |
+| int_offset, 2 MHz | offset at VCM, +20 mV, -20 mV | -6.08, -7.33, -1.86 mV | -6.21, -7.42, -1.88 mV |
 
-That comparison ran before int1's clear switches were widened, and its cmfb and bias part has not
-been run on these circuits. The loop bench at 8 MHz and 0.4 V gave one-step figures within 0.45 mV
-of its 0.05 ns reference on the circuits of run J (run R); int_offset, mod_dc and sine have no such
-comparison yet.
+The cmfb bench settles in 10 clocks with either setting, with cm_error_mv 14.90 and 14.07 mV, and
+the bias bench starts in 0.0368 and 0.0344 us (run AD).
+The loop bench at 8 MHz and 0.4 V gave one-step figures within 0.45 mV of its 0.05 ns reference on
+the circuits of run J (run R). mod_dc and sine have no such comparison, because a 0.05 ns limit over
+410 clocks of the whole modulator would take about 3 hours of one core at 8 MHz and about 11 at
+2 MHz, from run R's time; the loop bench stands in for them.
 
 ngspice's effort, from each deck's `rusage` in run K at tt (run U for the cost bench), counts Newton
 iterations, because the time of an iteration doubles when eight runs share the machine:
@@ -191,7 +207,10 @@ The whole modulator takes about 3,700 to 3,800 Newton iterations a clock at tt, 
 1,750, and an iteration took about 2.5 ms in run K with eight runs on the machine against about
 1.5 ms in run U with two. Most points fall in the few nanoseconds after each phase edge, where the
 integrators, switches and quantizer answer it, and at each integrator's crossing; clkgen itself adds
-about 1% (doc/runs.rst, run Z).
+about 1% (doc/runs.rst, run Z). Looser tolerances would halve the cost (1,740 iterations a clock
+with chgtol 1e-14 and trtol 7, 1,017 with ngspice's defaults), but they move the integrator's
+figures past their limits, because one step then spans K1's slow decision (run AA; doc/failures.rst,
+"A long step spans K1's decision at looser tolerances"), so the settings above stay.
 
 ## Layout of the repository
 
