@@ -237,7 +237,8 @@ Review of the first cut
        by at most 3.2 mV until clock 9, where int2 reads 19.5 and 23.6 mV near the 25 mV threshold
        and the codes part. On the circuits of run K (run AD): 58 of 58 transfers end at K1's edge
        with either setting in both modes, the end states differ by at most 0.70 mV at 8 MHz and
-       1.45 mV at 2 MHz, and int_offset's six offsets by at most 0.21 mV
+       1.45 mV at 2 MHz, and int_offset's six offsets by at most 0.21 mV; the loop bench's one-step
+       figures agree within 0.56 mV (run AH). mod_dc and sine are not compared
    * - C3
      - mod_dc ran its transient twice and its power line failed
      - serious

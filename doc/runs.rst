@@ -24,6 +24,7 @@ mirror, held charging gates, K1's sizing, the cost of a clock). All are on the t
   README's simulation settings).
 - **AF**: ``make loop`` on the netlists of c8b38a6, four runs at once beside other runs (see Loop
   check).
+- **AH**: ``make loop_steps`` on the netlists of c8b38a6 (see Loop check).
 - **K**: ``.ci/run`` on a clean clone of c8b38a6 on this machine's 8 cores, with HOME unset and
   nothing else running. Its figures and time are in the README.
 - **U**: ``signoff sim`` runs on the netlists of c8b38a6: the
@@ -371,6 +372,13 @@ traced. int2 shares cbsc_core with int1, so the corner-work repairs changed int2
 integrator bench measures int1 alone. A constant error of int2 acts as an offset at int2, which the first
 integrator's gain divides when referred to the input, and mod_dc's figures of run K are met. int1
 still misses its 3 mV aim.
+
+Run **AH** is ``make loop_steps`` on the same netlists: the loop bench at tt, 8 MHz and 0.4 V with
+no step limit and with a 0.05 ns limit. The one-step figures agree within 0.56 mV (int1 largest
+6.76 and 6.19 mV, mean -3.21 and -2.69 mV; int2 largest 17.75 and 17.75 mV, mean -16.75 and
+-16.56 mV). The first code that differs is at clock 16, with the states before it within 7.6 mV
+(int1) and 13.6 mV (int2), since int2 sums int1's differences. The fine run took 607,563 Newton
+iterations and 186,424 accepted timepoints against 245,050 and 44,322.
 
 Run **Q** is ``make loop`` on the netlists of 09ffed4: the whole modulator from reset for 64 clocks at
 tt, in both modes, at u = 0 and 0.4 V, the four runs at once on this machine's 8 cores.
