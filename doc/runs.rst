@@ -24,6 +24,7 @@ mirror, held charging gates, K1's sizing, the cost of a clock). All are on the t
   README's simulation settings).
 - **AF**: ``make loop`` on the netlists of c8b38a6, four runs at once beside other runs (see Loop
   check).
+- **AE**: ``make mismatch`` on the netlists of c8b38a6 (see Mismatch of the whole modulator).
 - **AH**: ``make loop_steps`` on the netlists of c8b38a6 (see Loop check).
 - **K**: ``.ci/run`` on a clean clone of c8b38a6 on this machine's 8 cores, with HOME unset and
   nothing else running. Its figures and time are in the README.
@@ -574,6 +575,61 @@ ngspice time.
 
 Mismatch of the whole modulator
 -------------------------------
+
+Run **AE** is ``make mismatch`` on the netlists of c8b38a6, the circuits of run K: mod_dc at tt and
+8 MHz, the nominal deck and five fixed mismatch seeds, six runs at once beside up to six other runs
+on this machine's 8 cores. The nominal run repeats run K's tt, 8 MHz run to the Newton iteration.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - error_pct (dc_error, <= 2% FS)
+     - Bitstream offset at zero input
+     - power_mw (power_8m, <= 1.5)
+     - Newton iterations
+     - ngspice time
+   * - nominal
+     - 0.39%
+     - -12.5 mV
+     - 0.891
+     - 1,510,509
+     - 4,045 s
+   * - seed 1
+     - 0.39%
+     - -6.25 mV
+     - 0.834
+     - 1,506,797
+     - 4,004 s
+   * - seed 2
+     - 0.39%
+     - -50.0 mV
+     - 0.940
+     - 1,496,863
+     - 4,068 s
+   * - seed 3
+     - 0.78%
+     - -18.75 mV
+     - 0.805
+     - 1,502,334
+     - 4,044 s
+   * - seed 4
+     - 0.39%
+     - -18.75 mV
+     - 0.922
+     - 1,500,764
+     - 4,040 s
+   * - seed 5
+     - 0.39%
+     - -31.25 mV
+     - 0.937
+     - 1,503,250
+     - 4,031 s
+
+
+Every sample meets the DC error and power rows. The bitstream offset spreads to -50.0 mV with seed
+2, against -37.5 mV in run MM. The loop refers its offset to int1's input, where int1's own offset
+sigma is 12 to 14 mV (run K).
 
 Run **MM** is the simulation of ``make mismatch`` on the netlists of 09ffed4: mod_dc at tt and 8 MHz,
 the nominal deck and five fixed mismatch seeds, six runs at once beside up to three other runs on

@@ -92,6 +92,7 @@ Figures beside the rows, from the same runs:
 | K1 rise, 10 to 90% (k1_rise_ns), aim 0.3 ns | 0.120 ns | 0.228 ns | 0.321 ns at ss_cold, 2 MHz | K |
 | Bitstream offset at zero input (mod_dc offset_mv) | -12.5 mV | 0 mV | -18.75 mV at ss_hot and ss_cold, 8 MHz | K |
 | Largest one-step error against the loop equations, int1 / int2 (make loop, u = 0 and 0.4 V), aims 3 / 5 mV | 9.9 / 18.2 mV | 7.9 / 3.1 mV | 10.5 / 38.1 mV at the corner crossings, 8 MHz (run AB) | AF |
+| mod_dc at tt, 8 MHz over 5 mismatch seeds (make mismatch): error_pct, bitstream offset, power_mw | 0.39 to 0.78%, -6.25 to -50.0 mV, 0.81 to 0.94 mW | | | AE |
 | Newton iterations a clock of the whole modulator (make cost) | 3,700 | 3,839 | 4,217 at ff_cold, 8 MHz | U |
 | Sine at -5 dBFS, 1024 clocks: fitted amplitude, SNDR of that record | -4.98 dBFS, 68.9 dB | -4.96 dBFS, 76.7 dB | | N, older netlists |
 
@@ -109,6 +110,7 @@ Runs:
   crossings that the specification's ranges allow and its four corners leave out.
 - **AD**: `make steps` on the same netlists (see Simulation settings).
 - **AF**: `make loop` on the same netlists.
+- **AE**: `make mismatch` on the same netlists.
 - **AH**: `make loop_steps` on the same netlists.
 - **N**: `make sine` on netlists older than the present clock generator and K1. The sine has not
   been run since, and the SNDR of a 1024-clock record is not the specification's figure, which
