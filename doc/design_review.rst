@@ -405,4 +405,5 @@ Review of the corner work
        to 71 minutes each (open). Looser tolerances (run AA) take the cost bench to 1,740 (chgtol
        1e-14, trtol 7) and 1,017 (ngspice's defaults) iterations a clock, but move inl_pct at tt,
        8 MHz from 0.085% to 0.27 to 1.86% because one step spans K1's slow decision (Design failures,
-       "A long step spans K1's decision at looser tolerances"), so they are not used (open)
+       "A long step spans K1's decision at looser tolerances"), so they are not used. Run AG took
+       91.3 minutes and 639.3 CPU-minutes (open)

@@ -22,10 +22,14 @@ mirror, held charging gates, K1's sizing, the cost of a clock). All are on the t
 - **AD**: the commands of ``make steps`` on the netlists of c8b38a6, with int_offset's part added,
   each part run by its own command beside other runs rather than by the target in one go (see the
   README's simulation settings).
+- **AE**: ``make mismatch`` on the netlists of c8b38a6 (see Mismatch of the whole modulator).
 - **AF**: ``make loop`` on the netlists of c8b38a6, four runs at once beside other runs (see Loop
   check).
-- **AE**: ``make mismatch`` on the netlists of c8b38a6 (see Mismatch of the whole modulator).
 - **AH**: ``make loop_steps`` on the netlists of c8b38a6 (see Loop check).
+- **AG**: ``.ci/run`` on a clean clone of b3da466 (the circuits of run K with the records of runs
+  AA to AH) on this machine's 8 cores, with HOME unset and nothing else running: ``SIGNOFF OPEN``
+  with run K's figures and verdicts, 91.3 minutes of wall time and 639.3 CPU-minutes, mod_dc 59 to
+  68 minutes a run.
 - **K**: ``.ci/run`` on a clean clone of c8b38a6 on this machine's 8 cores, with HOME unset and
   nothing else running. Its figures and time are in the README.
 - **U**: ``signoff sim`` runs on the netlists of c8b38a6: the

@@ -104,6 +104,7 @@ Runs:
   with its 30 fixed seeds at tt. The figures are read from the run's records and report.
 - **U**: `make cost`'s bench on the same netlists at tt in both modes, and at ss_hot and ff_cold at
   8 MHz, two runs at once.
+- **AG**: `.ci/run` on a clean clone of b3da466, under the same conditions as run K.
 - **AA**: the cost and integrator benches at tt on the same netlists, with one tolerance changed at
   a time (doc/runs.rst, "Tolerances tried for the cost").
 - **AB**: `make crossings` on the same netlists: each block's shortest bench at the three corner
@@ -128,6 +129,11 @@ caught: with it, transfer_margin_8m read -0.17 ns at tt with 1 of 42 transfers c
 At the corner crossings (run AB) every row met at the four corners holds except transfer_inl, which
 reads 0.118% at 8 MHz and 0.107% at 2 MHz at ss, 1.7 V, -40 C with low passives, and 0.102% at ff,
 1.7 V, 85 C, 8 MHz. doc/runs.rst has every crossing figure.
+
+Run AG, the same command on a clean clone of b3da466, which adds the records of runs AA to AH and the
+int_offset part of `make steps` to the circuits of run K, ended `SIGNOFF OPEN` with the same figures
+and verdicts after 91.3 minutes of wall time and 639.3 CPU-minutes (38,262 s user, 98 s system), the
+eight mod_dc runs taking 59 to 68 minutes of ngspice time each.
 
 Every open row, with its best figure and the attempts made, and every part of the specification not
 built yet is listed in `signoff/pending`, which CI prints before `signoff run`.
