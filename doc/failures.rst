@@ -399,4 +399,4 @@ K1's decision nodes moved the integrator bench's offset_mv at the configuration'
 to 40 mV. The configuration keeps gear, chgtol 1e-15 and trtol 3. The transfer ends on a ramp of
 about 8 mV/ns at the virtual ground, so an end state within a few tenths of a millivolt needs steps
 of a few tens of picoseconds at K1's edge (a median of 20 to 70 ps over the corners and modes of run
-K with the configuration's settings), whatever K1's topology.
+K with the configuration's settings). A faster K1 would not change the slope of that ramp.
