@@ -110,8 +110,8 @@ Runs:
 - **AB**: `make crossings` on the same netlists: each block's shortest bench at the three corner
   crossings that the specification's ranges allow and its four corners leave out.
 - **AD**: `make steps` on the same netlists (see Simulation settings).
-- **AF**: `make loop` on the same netlists.
 - **AE**: `make mismatch` on the same netlists.
+- **AF**: `make loop` on the same netlists.
 - **AH**: `make loop_steps` on the same netlists.
 - **N**: `make sine` on netlists older than the present clock generator and K1. The sine has not
   been run since, and the SNDR of a 1024-clock record is not the specification's figure, which
@@ -190,11 +190,10 @@ input-referred at 8 MHz and 1.45 mV at 2 MHz:
 | int_offset, 2 MHz | offset at VCM, +20 mV, -20 mV | -6.08, -7.33, -1.86 mV | -6.21, -7.42, -1.88 mV |
 
 The cmfb bench settles in 10 clocks with either setting, with cm_error_mv 14.90 and 14.07 mV, and
-the bias bench starts in 0.0368 and 0.0344 us (run AD).
-The loop bench at 8 MHz and 0.4 V gives one-step figures within 0.56 mV of its 0.05 ns reference
-(run AH). mod_dc and sine have no such comparison, because a 0.05 ns limit over
-410 clocks of the whole modulator would take about 3 hours of one core at 8 MHz and about 11 at
-2 MHz, from run R's time; the loop bench stands in for them.
+the bias bench starts in 0.0368 and 0.0344 us (run AD). The loop bench at 8 MHz and 0.4 V gives
+one-step figures within 0.56 mV of its 0.05 ns reference (run AH). mod_dc and sine have no such
+comparison, because a 0.05 ns limit over 410 clocks of the whole modulator would take about 3 hours
+of one core at 8 MHz and about 11 at 2 MHz, from run R's time; the loop bench stands in for them.
 
 ngspice's effort, from each deck's `rusage` in run K at tt (run U for the cost bench), counts Newton
 iterations, because the time of an iteration doubles when eight runs share the machine:
