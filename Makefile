@@ -40,7 +40,7 @@ steps: netlist
 	-signoff sim $(CONFIG) integrator integrator_fine --corner tt --at spd=0,1 --out build/signoff/steps -j 4
 	$(PYTHON) benches/steps.py build/signoff/steps/spec
 	-signoff sim $(CONFIG) cmfb cmfb_fine bias bias_fine --corner tt --out build/signoff/steps_more -j 4
-	grep -H "settle_cycles\|cm_error_mv" build/signoff/steps_more/spec/cmfb/tt/post.log build/signoff/steps_more/spec/cmfb_fine/tt/post.log
+	grep -H "settle_cycles\|push_\|cm_" build/signoff/steps_more/spec/cmfb/tt/post.log build/signoff/steps_more/spec/cmfb_fine/tt/post.log
 	grep -H "start_us" build/signoff/steps_more/spec/bias/tt/run.log build/signoff/steps_more/spec/bias_fine/tt/run.log
 	-signoff sim $(CONFIG) int_offset int_offset_fine --corner tt --samples 0 --out build/signoff/steps_offset -j 2
 	grep -H "offset_" build/signoff/steps_offset/spec/int_offset/tt/post.log build/signoff/steps_offset/spec/int_offset_fine/tt/post.log

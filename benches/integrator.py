@@ -9,9 +9,21 @@ import numpy as np
 COLUMNS = ["clk", "p2", "vop", "von", "vxp", "vxn", "k1", "ce", "se", "inp", "inn"]
 GAIN = 0.25
 FULL_SCALE = 1.6
-WARM = 10
-NINE = [k for group in range(3) for k in range(2 + 10 * group, 11 + 10 * group)]
-FIVE = [k for group in range(3) for k in range(32 + 6 * group, 37 + 6 * group)]
+WARM = 2
+# the bench's schedule: the nine inputs of group A in the order run, from its first clock at each common
+# mode (nominal, +20 mV, -20 mV), and group B's input and feedback level from its first clock
+ORDER_A = [-0.8, -0.2, 0.0, 0.2, 0.4, 0.6, 0.8, -0.6, -0.4]
+FIRST_A = [40, 16, 79]
+ORDER_B = [(0.75, 0), (-0.65, 1), (0.05, -1), (0.05, 1), (-0.65, -1), (0.4, -1), (-0.3, 0), (0.4, 1),
+           (-0.65, 0), (0.05, 0), (0.75, 1), (-0.3, -1), (0.4, 0), (-0.3, 1), (0.75, -1)]
+FIRST_B = 49
+# each group A by input, low to high, and each level of group B by input
+NINE = [[first + ORDER_A.index(u) for u in sorted(ORDER_A)] for first in FIRST_A]
+FIVE = {level: [FIRST_B + ORDER_B.index((u, level)) for u in sorted({u for u, _ in ORDER_B})] for level in (-1, 0, 1)}
+SCHEDULE = {**{first + j: u for first in FIRST_A for j, u in enumerate(ORDER_A)},
+            **{FIRST_B + j: u for j, (u, _) in enumerate(ORDER_B)}}
+# the input the record shows against the schedule's, beyond which the record is not this bench's
+INPUT_TOLERANCE = 0.005
 # the virtual ground's jump at the enable is taken from this long before ce's mid-rail rise, because the
 # level shifter reaches the virtual ground with le and the pfet charging switch turns on with ceb, both a
 # few gate delays before ce
@@ -43,7 +55,8 @@ def value_at(time, wave, moment):
 
 
 def transfers(time, waves, vdd):
-    """One entry for each p2 pulse: its edges, the comparator and enable edges, and the end state."""
+    """One entry for each p2 pulse: its edges, the comparator and enable edges, the end state and the step
+    from the end state of the pulse before (from zero for the first)."""
     half = vdd / 2
     rises = crossings(time, waves["p2"], half, True)
     falls = crossings(time, waves["p2"], half, False)
@@ -56,6 +69,7 @@ def transfers(time, waves, vdd):
     vx_zeros = np.sort(np.concatenate([crossings(time, vx, 0.0, True), crossings(time, vx, 0.0, False)]))
     se_falls = crossings(time, waves["se"], half, False)
     found = []
+    previous = 0.0
     for start in rises:
         later = falls[falls > start]
         if not len(later):
@@ -64,14 +78,17 @@ def transfers(time, waves, vdd):
         k1 = k1_rises[(k1_rises > start) & (k1_rises < end)]
         ce = ce_falls[(ce_falls > start) & (ce_falls < end + 5e-9)]
         se = se_falls[(se_falls > start) & (se_falls < end + 5e-9)]
-        low = k1_lows[(k1_lows > start) & (k1_lows < end)]
+        # the edge's 10% point is the last one before its first 90% point, so a kick of k1 at p2's start is
+        # not taken for the start of the edge
         high = k1_highs[(k1_highs > start) & (k1_highs < end)]
-        rise = high[high > low[0]][0] - low[0] if len(low) and len(high[high > low[0]]) else None
+        low = k1_lows[(k1_lows > start) & (k1_lows < high[0])] if len(high) else []
+        rise = high[0] - low[-1] if len(low) else None
         enable = ce_rises[(ce_rises > start) & (ce_rises < end)]
         enable = enable[0] if len(enable) else None
         # the crossing K1 answered: the last zero of the virtual ground before k1's edge
         zeros = vx_zeros[(vx_zeros > start) & (vx_zeros < k1[0])] if len(k1) else []
         probe = end - 1e-9
+        state = value_at(time, waves["vop"] - waves["von"], probe)
         found.append({
             "start": start,
             "end": end,
@@ -80,14 +97,17 @@ def transfers(time, waves, vdd):
             "ce": ce[-1] if len(ce) else None,
             "se": se[-1] if len(se) else None,
             "u": value_at(time, waves["inp"] - waves["inn"], start - 3e-9),
-            "step": value_at(time, waves["vop"] - waves["von"], probe),
+            "state": state,
+            "step": state - previous,
             "vx": value_at(time, vx, probe),
             "cm": value_at(time, (waves["vop"] + waves["von"]) / 2, probe),
             "ce_rise": enable,
             "cross": zeros[-1] if len(zeros) else None,
+            "cross_cm": value_at(time, (waves["vxp"] + waves["vxn"]) / 2, zeros[-1]) if len(zeros) else None,
             "vx_enable": value_at(time, vx, enable - LEAD) if enable is not None else None,
             "jump": jump(time, vx, enable - LEAD, enable + 1e-9) if enable is not None else None,
         })
+        previous = state
     return found
 
 
@@ -122,12 +142,35 @@ def best_fit_deviation(inputs, steps):
     return float(np.max(np.abs(steps - (slope * inputs + intercept)))), float(slope), float(intercept)
 
 
+def state_fit(by_clock):
+    """Least-squares fit of the steps of the three groups A, each with its own slope and intercept against
+    the input, and one term in the end state before the step, which the loop sees as an error of the
+    integrator's pole and not as nonlinearity. Gives the largest deviation, group 0's slope and intercept,
+    and the state term."""
+    rows, steps = [], []
+    for group, clocks in enumerate(NINE):
+        for k in clocks:
+            row = np.zeros(2 * len(NINE) + 1)
+            row[2 * group] = by_clock[k]["u"]
+            row[2 * group + 1] = 1.0
+            row[-1] = by_clock[k - 1]["state"]
+            rows.append(row)
+            steps.append(by_clock[k]["step"])
+    rows, steps = np.asarray(rows), np.asarray(steps)
+    coefficients = np.linalg.lstsq(rows, steps, rcond=None)[0]
+    deviation = float(np.max(np.abs(steps - rows @ coefficients)))
+    return deviation, float(coefficients[0]), float(coefficients[1]), float(coefficients[-1])
+
+
 def figures(time, waves, vdd, period):
     by_clock = {clock_index(item, period): item for item in transfers(time, waves, vdd)}
-    wanted = NINE + FIVE
-    missing = [k for k in wanted if k not in by_clock]
+    wanted = sorted(SCHEDULE)
+    missing = [k for k in wanted if k not in by_clock or k - 1 not in by_clock]
     if missing:
-        raise ValueError(f"no transfer found in clocks {missing}")
+        raise ValueError(f"no transfer found in clocks {missing} or the clock before")
+    astray = [k for k in wanted if abs(by_clock[k]["u"] - SCHEDULE[k]) > INPUT_TOLERANCE]
+    if astray:
+        raise ValueError(f"the input of clocks {astray} is not the schedule's")
     used = [by_clock[k] for k in wanted]
 
     margins = [item["end"] - item["ce"] for item in used if item["ce"] is not None]
@@ -135,19 +178,22 @@ def figures(time, waves, vdd, period):
         raise ValueError("a transfer has no falling charge enable")
     stops = [max(item["ce"], item["se"]) - item["k1"] for item in used if item["k1"] is not None and item["se"] is not None]
 
-    deviations = []
-    for group in range(3):
-        points = [by_clock[k] for k in NINE[9 * group:9 * group + 9]]
-        deviation, slope, intercept = best_fit_deviation([p["u"] for p in points], [p["step"] for p in points])
-        deviations.append(deviation)
-        if group == 0:
-            gain, offset = slope, intercept
-    inl = max(deviations) / GAIN / FULL_SCALE * 100
+    raw = []
+    for clocks in NINE:
+        points = [by_clock[k] for k in clocks]
+        raw.append(best_fit_deviation([p["u"] for p in points], [p["step"] for p in points])[0])
+    deviation, gain, offset, pole = state_fit(by_clock)
+    inl = deviation / GAIN / FULL_SCALE * 100
 
-    levels = {v: [by_clock[k]["step"] for k in FIVE[5 * (v + 1):5 * (v + 1) + 5]] for v in (-1, 0, 1)}
+    # each step of group B less its share of the state before it, as found in group A
+    levels = {v: [by_clock[k]["step"] - pole * by_clock[k - 1]["state"] for k in FIVE[v]] for v in (-1, 0, 1)}
     middle = np.mean([(plus + minus) / 2 - zero for plus, minus, zero in zip(levels[1], levels[-1], levels[0])])
+    levels_raw = {v: [by_clock[k]["step"] for k in FIVE[v]] for v in (-1, 0, 1)}
+    middle_raw = np.mean([(plus + minus) / 2 - zero for plus, minus, zero in zip(levels_raw[1], levels_raw[-1], levels_raw[0])])
 
-    nominal = [by_clock[k]["cm"] for k in NINE[:9]]
+    crossing_cm = [np.mean([by_clock[k]["cross_cm"] for k in clocks if by_clock[k]["cross_cm"] is not None] or [np.nan])
+                   for clocks in NINE]
+    nominal = [by_clock[k]["cm"] for k in NINE[0]]
     result = {
         "margin_ns": min(margins) * 1e9,
         "inl_pct": inl,
@@ -157,6 +203,11 @@ def figures(time, waves, vdd, period):
         "offset_mv": offset / gain * 1e3,
         "dac_mid_mv": abs(middle) / GAIN * 1e3,
         "dac_mid_signed_mv": middle / GAIN * 1e3,
+        "dac_mid_raw_mv": abs(middle_raw) / GAIN * 1e3,
+        "inl_raw_pct": max(raw) / GAIN / FULL_SCALE * 100,
+        "pole_error_pct": pole * 100,
+        "cross_cm_shift_mv": (crossing_cm[1] - crossing_cm[2]) / 2 * 1e3,
+        "state_max_mv": max(abs(item["state"]) for item in used) * 1e3,
         "crossed": sum(item["k1"] is not None for item in used),
         "transfers": len(used),
     }

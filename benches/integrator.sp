@@ -3,7 +3,7 @@
 .param period={spd > 0.5 ? 125n : 500n}
 * no step limit unless a wrapper deck sets one
 .param tmax={period}
-.param warm=10
+.param warm=2
 .include ../spice/int1.spice
 
 * supplies and references through 100 ohm
@@ -19,40 +19,57 @@ rrn vrns vrefn 100
 vclk clk 0 pulse(0 {vdd} 0 1n 1n {period/2-1n} {period})
 vspd spd 0 {spd*vdd}
 
-* clear in p1 of every clock, from 5 ns after CLK rises, once p2 has ended, until 10 ns before p1 ends
-vrstn rstns 0 pulse({vdd} 0 5n 1n 1n {period/2 - 17n} {period})
+* clear in p1 of the warm-up clocks (k <= 0) only, from 5 ns after CLK rises, once p2 has ended, until
+* 10 ns before p1 ends. After it ci keeps its charge as in the loop
+vclr clr 0 pulse({vdd} 0 5n 1n 1n {period/2 - 17n} {period})
+brstn rstns 0 v = {vdd} - ({vdd} - v(clr)) * (kin() < 0.5 ? 1 : 0)
 rrstn rstns rst_n 100
 crstn rst_n 0 10p
 
 * input schedule, stepped in the middle of the previous p2
-* ten warm-up clocks at zero input settle the cmfb. Each group then starts with one unmeasured clock at
-* its first input, so every measured transfer follows its neighbour in the sweep.
-* clocks 1 to 30: u = -0.8 .. 0.8 V in 0.2 V steps at vcm, vcm + 20 mV and vcm - 20 mV, v = 0
-* clocks 31 to 48: u = -0.65 .. 0.75 V in 0.35 V steps at v = -1, 0 and +1
+* clock   group  common mode  contents
+* 1-15    hold   vcm + 20 mV  settling
+* 16-24   A      vcm + 20 mV  nine inputs, v = 0
+* 25-39   hold   vcm          settling
+* 40-48   A      vcm          nine inputs, v = 0
+* 49-63   B      vcm          five inputs at each of v = -1, 0, +1
+* 64-78   hold   vcm - 20 mV  settling
+* 79-87   A      vcm - 20 mV  nine inputs, v = 0
+* The orders keep the state within +-0.25 V, inside x1's range in the loop. Ci's common-mode charge
+* follows the input common mode by a fifth a clock (cs over cs + ci), so each group gets 15 clocks.
+* In the hold clocks the input is -3 times the last end state, which takes the state back near zero
+* whatever int1's offset, and is continuous in the state so that two step settings see the same inputs.
 * user functions stay out of ternary branches, where ngspice does not find them
 .func kin() {floor(time/period + 0.25) - warm}
-.func grp(k) {floor((k - 1)/10)}
-.func ua(k) {-0.8 + 0.2*max(k - 2 - 10*grp(k), 0)}
-.func cma(k) {grp(k) > 1.5 ? -0.02 : (grp(k) > 0.5 ? 0.02 : 0)}
-.func grb(k) {floor((k - 31)/6)}
-.func ub(k) {-0.65 + 0.35*max(k - 32 - 6*grb(k), 0)}
-.func ina(k) {k < 0.5 ? 0 : (k < 30.5 ? 1 : 0)}
-.func inb(k) {k < 30.5 ? 0 : (k < 48.5 ? 1 : 0)}
-.func uin(k) {ina(k)*ua(k) + inb(k)*ub(k)}
-.func cmin(k) {ina(k)*cma(k)}
-bip ips 0 v = {vcm} + cmin(kin()) + uin(kin())/2
-bin ins 0 v = {vcm} + cmin(kin()) - uin(kin())/2
+.func inside(k, first, count) {k > first - 0.5 ? (k < first + count - 0.5 ? 1 : 0) : 0}
+.func ua(j) {pwl(j, 0, -0.8, 1, -0.2, 2, 0, 3, 0.2, 4, 0.4, 5, 0.6, 6, 0.8, 7, -0.6, 8, -0.4)}
+.func ub(j) {pwl(j, 0, 0.75, 1, -0.65, 2, 0.05, 3, 0.05, 4, -0.65, 5, 0.4, 6, -0.3, 7, 0.4, 8, -0.65,
++ 9, 0.05, 10, 0.75, 11, -0.3, 12, 0.4, 13, -0.3, 14, 0.75)}
+.func vb(j) {pwl(j, 0, 0, 1, 1, 2, -1, 3, 1, 4, -1, 5, -1, 6, 0, 7, 1, 8, 0, 9, 0, 10, 1, 11, -1, 12, 0,
++ 13, 1, 14, -1)}
+.func uin(k) {inside(k, 16, 9)*ua(k - 16) + inside(k, 40, 9)*ua(k - 40) + inside(k, 79, 9)*ua(k - 79)
++ + inside(k, 49, 15)*ub(k - 49)}
+.func hold(k) {inside(k, 1, 15) + inside(k, 25, 15) + inside(k, 64, 15)}
+.func cmin(k) {k < 24.5 ? 0.02 : (k < 63.5 ? 0 : -0.02)}
+bip ips 0 v = {vcm} + cmin(kin()) + (uin(kin()) + hold(kin())*max(min(-3*v(xh), 0.8), -0.8))/2
+bin ins 0 v = {vcm} + cmin(kin()) - (uin(kin()) + hold(kin())*max(min(-3*v(xh), 0.8), -0.8))/2
 rip ips inp 100
 rin ins inn 100
 cip inp 0 10p
 cin inn 0 10p
+
+* end state, tracked late in p2 after every transfer has ended and held for the hold clocks' input
+vtrk trk 0 pulse(0 1 {period - 6n} 0.5n 0.5n 3n {period})
+bxh 0 xh i = 0.01 * v(trk) * (v(xi1.vop) - v(xi1.von) - v(xh))
+cxh xh 0 1p
+rxh xh 0 1g
 
 * feedback level, from 1.5 ns into p2 until p2 itself falls, as the quantizer gates its code with p2.
 * The window is a pulse source, so its rising edge is a breakpoint of the step control. It runs past
 * p2's fall at every corner, and the level changes a quarter period into p1, while the window is shut.
 * The gate follows p2 down to a tenth of vdd, so the dac switches open just after the transfer switches
 .func kv() {floor(time/period - 0.25) - warm}
-.func vlev(k) {inb(k)*(grb(k) - 1)}
+.func vlev(k) {inside(k, 49, 15)*vb(k - 49)}
 vwin win 0 pulse(0 1 {period/2 + 1.5n} 0.5n 0.5n {period/2 + 5n} {period})
 bgate dwin 0 v = v(win) * min(max((v(p2) - 0.1*{vdd})/(0.4*{vdd}), 0), 1)
 bdp d1p 0 v = {vdd} * v(dwin) * (vlev(kv()) > 0.5 ? 1 : 0)
@@ -82,7 +99,7 @@ xdf2 if2 if2 vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=5 nf=1 ad=1.45 as=1.45 pd=10.
 
 .save v(clk) v(p2) v(xi1.vop) v(xi1.von) v(xi1.vxp) v(xi1.vxn) v(xi1.k1) v(xi1.ce) v(xi1.se) v(inp) v(inn)
 
-.tran 0.1n {(50 + warm)*period} 0 {tmax}
+.tran 0.1n {(89 + warm)*period} 0 {tmax}
 
 .control
 set num_threads=1

@@ -82,15 +82,16 @@ def test_record_with_a_missing_column_fails(tmp_path):
 # synthetic integrator record
 
 def synthetic_integrator(period=125e-9, delay=2e-9, stop=0.5e-9, cubic=0.0, vdd=1.8, drop=None, rise=None,
-                         slope=None, kick=0.0, early=None, kicked=None, middle=0.0):
+                         slope=None, kick=0.0, early=None, kicked=None, middle=0.0, pole=0.0):
     """Square p2, k1 rising at a fixed time into each transfer (as a ramp where rise maps clocks to ramp lengths), ce
     and se falling 'stop' later, and the step as given. With a slope (V/s) the virtual ground ramps from the enable to
     zero at the crossing, after a step of 'kick' 0.1 ns into the enable (in the clocks listed in kicked, or in all), and
     early maps clocks to a shorter time from the enable to the crossing; without one it stays at 4 mV. 'middle' is added
-    to the step of the clocks at v = 0 in the feedback sweep."""
+    to the step of the clocks at v = 0 in the feedback sweep. The state accumulates the steps, and the hold clocks
+    take it back as the bench does. 'pole' adds that share of the state to each step."""
     step = 0.05e-9
     warm = integrator.WARM
-    time = np.arange(0, (50 + warm) * period, step)
+    time = np.arange(0, (89 + warm) * period, step)
     phase = time % period
     clock = np.floor(time / period).astype(int) - warm
     p2 = np.where((phase > period / 2 + 2e-9) & (phase < period - 0.5e-9), vdd, 0.0)
@@ -104,21 +105,17 @@ def synthetic_integrator(period=125e-9, delay=2e-9, stop=0.5e-9, cubic=0.0, vdd=
     se = np.where((p2 > 0) & ~done, vdd, 0.0)
     if drop is not None:
         k1[clock == drop] = 0
+    levels = {integrator.FIRST_B + j: level for j, (_, level) in enumerate(integrator.ORDER_B)}
     u = np.zeros_like(time)
-    level = np.zeros_like(time)
-    for k in range(1, 49):
-        if k <= 30:
-            index = max((k - 1) % 10 - 1, 0)
-            value = -0.8 + 0.2 * index
-        else:
-            index = max((k - 31) % 6 - 1, 0)
-            value = -0.65 + 0.35 * index
-            level[clock == k] = (k - 31) // 6 - 1
+    x1 = np.zeros_like(time)
+    state = 0.0
+    for k in range(1, 88):
+        value = integrator.SCHEDULE.get(k, float(np.clip(-3 * state, -0.8, 0.8)))
+        level = levels.get(k, 0)
+        state += pole * state + 0.25 * (value - 0.8 * level) + cubic * (value / 0.8) ** 3 + (middle if k in levels and level == 0 else 0.0)
         u[clock == k] = value
+        x1[((clock == k) & (phase > period / 2 + 2e-9)) | ((clock == k + 1) & (phase <= period / 2 + 2e-9))] = state
     inp, inn = 0.9 + u / 2, 0.9 - u / 2
-    x1 = 0.25 * (u - 0.8 * level) + cubic * (u / 0.8) ** 3
-    x1 = x1 + middle * ((clock >= 37) & (clock <= 42))
-    x1 = np.where(phase > period / 2 + 2e-9, x1, 0.0)
     vop, von = 0.9 + x1 / 2, 0.9 - x1 / 2
     vx = np.full_like(time, 0.004)
     if slope is not None:
@@ -161,8 +158,8 @@ def test_integrator_dac_mid_is_a_magnitude_in_both_signs():
 
 
 def test_integrator_k1_rise_is_the_slowest_edge_in_both_orders():
-    early = integrator.figures(*synthetic_integrator(rise={5: 1.0e-9, 40: 0.5e-9}), 1.8, 125e-9)
-    late = integrator.figures(*synthetic_integrator(rise={5: 0.5e-9, 40: 1.0e-9}), 1.8, 125e-9)
+    early = integrator.figures(*synthetic_integrator(rise={16: 1.0e-9, 40: 0.5e-9}), 1.8, 125e-9)
+    late = integrator.figures(*synthetic_integrator(rise={16: 0.5e-9, 40: 1.0e-9}), 1.8, 125e-9)
     assert early["k1_rise_ns"] == pytest.approx(0.8, abs=0.06)
     assert late["k1_rise_ns"] == pytest.approx(0.8, abs=0.06)
 
@@ -176,7 +173,42 @@ def test_integrator_inl_is_referred_to_the_input():
     time, waves = synthetic_integrator(cubic=0.002)
     deviation, _, _ = integrator.best_fit_deviation(np.linspace(-0.8, 0.8, 9), 0.002 * np.linspace(-1, 1, 9) ** 3)
     result = integrator.figures(time, waves, 1.8, 125e-9)
-    assert result["inl_pct"] == pytest.approx(deviation / 0.25 / 1.6 * 100, rel=0.02)
+    assert result["inl_raw_pct"] == pytest.approx(deviation / 0.25 / 1.6 * 100, rel=0.02)
+    # the state term takes a little of a cubic, as the states follow the inputs
+    assert result["inl_pct"] == pytest.approx(deviation / 0.25 / 1.6 * 100, rel=0.1)
+
+
+def test_integrator_steps_are_differences_of_end_states():
+    time, waves = synthetic_integrator()
+    found = integrator.transfers(time, waves, 1.8)
+    states = [item["state"] for item in found]
+    assert [item["step"] for item in found[1:]] == pytest.approx(np.diff(states))
+    assert found[0]["step"] == pytest.approx(states[0])
+    result = integrator.figures(time, waves, 1.8, 125e-9)
+    assert 200 < result["state_max_mv"] < 300
+
+
+def test_integrator_pole_error_is_not_nonlinearity():
+    result = integrator.figures(*synthetic_integrator(pole=0.002), 1.8, 125e-9)
+    assert result["pole_error_pct"] == pytest.approx(0.2, abs=1e-3)
+    assert result["inl_pct"] == pytest.approx(0, abs=1e-3)
+    assert result["inl_raw_pct"] > 0.02
+    assert result["dac_mid_mv"] == pytest.approx(0, abs=1e-3)
+    assert result["dac_mid_raw_mv"] > 0.1
+
+
+def test_integrator_input_off_the_schedule_fails():
+    time, waves = synthetic_integrator()
+    waves["inp"] = waves["inp"] + 0.01 * (np.floor(time / 125e-9) == 50 + integrator.WARM)
+    with pytest.raises(ValueError):
+        integrator.figures(time, waves, 1.8, 125e-9)
+
+
+def test_integrator_k1_rise_ignores_a_kick_at_the_start_of_p2():
+    time, waves = synthetic_integrator()
+    phase = time % 125e-9
+    waves["k1"] = np.where((phase > 125e-9 / 2 + 2.1e-9) & (phase < 125e-9 / 2 + 2.3e-9), 0.3, waves["k1"])
+    assert integrator.figures(time, waves, 1.8, 125e-9)["k1_rise_ns"] < 0.06
 
 
 def test_integrator_stop_grows_with_a_slower_flip_flop():
@@ -187,7 +219,7 @@ def test_integrator_stop_grows_with_a_slower_flip_flop():
 
 
 def test_integrator_counts_a_transfer_without_a_decision():
-    result = integrator.figures(*synthetic_integrator(drop=34), 1.8, 125e-9)
+    result = integrator.figures(*synthetic_integrator(drop=50), 1.8, 125e-9)
     assert result["crossed"] == 41
 
 
@@ -214,7 +246,7 @@ def test_integrator_jump_holds_the_kick_and_one_nanosecond_of_ramp():
 
 def test_integrator_jump_is_read_on_the_ramp_that_starts_nearest_its_crossing():
     near = integrator.figures(*synthetic_integrator(slope=5e6, kick=0.05, early={44: 3e-9}, kicked=[44]), 1.8, 125e-9)
-    far = integrator.figures(*synthetic_integrator(slope=5e6, kick=0.15, early={44: 3e-9}, kicked=[36]), 1.8, 125e-9)
+    far = integrator.figures(*synthetic_integrator(slope=5e6, kick=0.15, early={44: 3e-9}, kicked=[52]), 1.8, 125e-9)
     assert near["vx_jump_mv"] == pytest.approx(55, abs=0.3)
     assert far["vx_jump_mv"] == pytest.approx(5, abs=0.3)
 
@@ -363,20 +395,60 @@ def test_steps_without_records_fails(tmp_path):
 
 def test_settle_clocks_of_a_decaying_common_mode():
     levels = 0.9 + 0.2 * 0.7 ** np.arange(40)
-    clocks, final = cmfb.settle_clocks(levels)
-    assert final == pytest.approx(0.9, abs=1e-4)
-    assert clocks == int(np.ceil(np.log(0.02 / 0.2) / np.log(0.7)))
+    assert cmfb.settle_clocks(levels, 0.9) == int(np.ceil(np.log(0.02 / 0.2) / np.log(0.7)))
 
 
 def test_settle_clocks_see_a_late_excursion():
     levels = np.full(40, 0.9)
     levels[25] = 0.95
-    assert cmfb.settle_clocks(levels)[0] == 26
+    assert cmfb.settle_clocks(levels, 0.9) == 26
 
 
-def test_settle_clocks_need_a_tail():
+def synthetic_cmfb(push_a=-0.2, push_b=0.1, ratio=0.6, offset=-0.02, full_scale=(-0.015, -0.018), period=125e-9, vdd=1.8):
+    """Square p2 with se falling 30 ns in, and the output common mode of each copy at its level for the clock: the
+    push decaying by ratio a clock from the pushed clock, and the levels at +-0.8 V from their clocks on."""
+    step = 0.5e-9
+    time = np.arange(0, 56 * period, step)
+    phase = time % period
+    clock = np.floor(time / period).astype(int)
+    p2 = np.where((phase > period / 2 + 2e-9) & (phase < period - 0.5e-9), vdd, 0.0)
+    se = np.where((p2 > 0) & (phase < period / 2 + 30e-9), vdd, 0.0)
+    u = np.where((clock >= 40) & (clock < 47), 0.8, np.where((clock >= 47) & (clock < 55), -0.8, 0.0))
+    waves = {"clk": np.where(phase < period / 2, vdd, 0.0), "p2": p2, "ase": se, "bse": se,
+             "inp": 0.9 + u / 2, "inn": 0.9 - u / 2}
+    for side, push in (("a", push_a), ("b", push_b)):
+        after = np.clip(clock - cmfb.PUSHED, 0, None)
+        cm = 0.9 + offset + np.where(clock >= cmfb.PUSHED, push * ratio ** after, 0.0)
+        cm = np.where(clock >= 40, 0.9 + full_scale[0], cm)
+        cm = np.where(clock >= 47, 0.9 + full_scale[1], cm)
+        waves[side + "op"] = waves[side + "on"] = cm
+        waves[side + "ctl"] = np.full_like(time, 0.7)
+    return time, waves
+
+
+def test_cmfb_figures_of_a_known_record():
+    result = cmfb.figures(*synthetic_cmfb(), 1.8, 0.9, 125e-9)
+    assert result["settle_cycles"] == int(np.ceil(np.log(0.02 / 0.2) / np.log(0.6)))
+    assert result["push_a_mv"] == pytest.approx(-200, abs=0.5)
+    assert result["cm_zero_mv"] == pytest.approx(-20, abs=0.5)
+    assert result["cm_pos_mv"] == pytest.approx(-15, abs=0.1)
+    assert result["cm_neg_mv"] == pytest.approx(-18, abs=0.1)
+    assert result["cm_error_mv"] == pytest.approx(20, abs=0.5)
+
+
+def test_cmfb_error_is_the_worst_input():
+    result = cmfb.figures(*synthetic_cmfb(full_scale=(0.04, -0.01)), 1.8, 0.9, 125e-9)
+    assert result["cm_error_mv"] == pytest.approx(40, abs=0.1)
+
+
+def test_cmfb_push_that_never_decays_does_not_settle():
+    result = cmfb.figures(*synthetic_cmfb(ratio=1.0), 1.8, 0.9, 125e-9)
+    assert result["settle_cycles"] == cmfb.SETTLED - cmfb.PUSHED + 1
+
+
+def test_cmfb_without_a_response_to_the_push_fails():
     with pytest.raises(ValueError):
-        cmfb.settle_clocks([0.9, 0.9, 0.9])
+        cmfb.figures(*synthetic_cmfb(push_a=0.0, push_b=0.0), 1.8, 0.9, 125e-9)
 
 
 # offset
