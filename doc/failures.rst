@@ -400,3 +400,27 @@ to 40 mV. The configuration keeps gear, chgtol 1e-15 and trtol 3. The transfer e
 about 8 mV/ns at the virtual ground, so an end state within a few tenths of a millivolt needs steps
 of a few tens of picoseconds at K1's edge (a median of 20 to 70 ps over the corners and modes of run
 K with the configuration's settings). A faster K1 would not change the slope of that ramp.
+
+The fast mode's shift takes charge from vxn alone
+-------------------------------------------------
+
+With SPD = 1, CX joins C1 between t1 and the charging gates, so the shift network's balance point
+moves from about 0.86 V to 0.76 V, below the crossing common mode, and each transfer takes charge
+from vxn through the Vinx switches while nothing takes any from vxp. The transfer ends on the
+difference, so that charge stays as a differential error. int_offset's nominal figure at 8 MHz was
+-12.1 to -24.1 mV over the four corners and three input common modes, against -0.6 to -8.1 mV at
+2 MHz (run AI in the run history), and int2, with a quarter of int1's capacitance, lost 16.7 mV a
+clock in the loop (make loop, run AF).
+
+A switched capacitor on vxp now takes a matching charge. It is precharged to VREFN with C1 and
+joined to vxp while the shift network is on vxn: 9.5 fF in both modes (about 12 fF with its switches)
+and 29 fF more at 8 MHz, sized
+from int_offset's nominal figure at tt (one capacitor of 34 fF gave +0.6 mV and one of 83 fF
++19.3 mV at 8 MHz). It leaves -6.7 to +3.9 mV over the corners, modes and input common modes (run
+AI), and int2's one-step error at tt and u = 0 at -0.4 mV (8 MHz) and +2.7 mV (2 MHz). With 0 V
+sources in series, a scratch record of the loop bench at tt read 24 fC a transfer from int1's vxn
+and 15 fC into the new capacitor at 8 MHz (6.0 and 4.0 fC at 2 MHz), so other one-sided charges
+remain and the capacitor is sized on the offset, not on the charge. Its switches are minimum nfets,
+low-threshold where they pass vxp. Transmission gates added about 15 fF of their own, which
+over-corrected both modes, and with a plain nfet on vxp the 8 MHz figure at ss_cold sat 3 to 4 mV
+further from zero than with the low-threshold one.

@@ -88,3 +88,29 @@ C {lab_pin.sym} 1280 0 0 0 {name=l41 lab=ibf}
 C {lab_pin.sym} 1320 30 0 1 {name=l42 lab=ibf}
 C {lab_pin.sym} 1320 0 0 1 {name=l43 lab=vdd}
 T {5 uA from the bias block, unit for vls and cmfb} 1340 -10 0 0 0.2 0.2 {}
+T {charge balance of the level-shifter on vxp} 1600 -100 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 0 0 0 {name=CDA model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1600 -30 0 0 {name=l49 lab=td}
+C {lab_pin.sym} 1600 30 0 0 {name=l50 lab=vss}
+T {9.5 fF, about 12 fF with the switches' junctions: centres int_offset at spd = 0} 1620 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 0 0 0 {name=CDB model=cap_mim_m3_1 W=3.62 L=3.62 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1900 -30 0 0 {name=l51 lab=tdb}
+C {lab_pin.sym} 1900 30 0 0 {name=l52 lab=vss}
+T {29 fF more at spd = 1, where cx joins c1 and the network takes four times the charge from vxn} 1920 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 200 0 0 {name=MD1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1720 170 0 1 {name=lMD1d lab=td}
+C {lab_pin.sym} 1680 200 0 0 {name=lMD1g lab=ps}
+C {lab_pin.sym} 1720 230 0 1 {name=lMD1s lab=vrefn}
+C {lab_pin.sym} 1720 200 0 1 {name=lMD1b lab=vss}
+T {precharge with c1, minimum size to keep its junctions small against cda} 1740 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 200 0 0 {name=MD2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1920 170 0 1 {name=lMD2d lab=td}
+C {lab_pin.sym} 1880 200 0 0 {name=lMD2g lab=le}
+C {lab_pin.sym} 1920 230 0 1 {name=lMD2s lab=vxp}
+C {lab_pin.sym} 1920 200 0 1 {name=lMD2b lab=vss}
+T {joined while the shift network is on vxn, low threshold to pass 0.9 V at ss_cold} 1940 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 200 0 0 {name=MD3 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2120 170 0 1 {name=lMD3d lab=td}
+C {lab_pin.sym} 2080 200 0 0 {name=lMD3g lab=spd}
+C {lab_pin.sym} 2120 230 0 1 {name=lMD3s lab=tdb}
+C {lab_pin.sym} 2120 200 0 1 {name=lMD3b lab=vss}
