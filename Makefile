@@ -4,10 +4,23 @@ LEAVES := cbsc_core xfer_ctl quant clkgen bias tgate tgate_wide
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/dsm.toml
 PYTHON ?= python3
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: netlist test unit signoff sim sine tgate steps loop loop_steps cost clkgen mismatch crossings clean
+.PHONY: netlist layout png test unit signoff sim sine tgate steps loop loop_steps cost clkgen mismatch crossings clean
 
-netlist: $(NETLISTS)
+netlist: layout $(NETLISTS)
+
+# cbsc_core drawn by its script from the kit's generators, with the .mag cells and the GDS in build/layout
+layout: build/layout/cbsc_core.gds
+
+build/layout/cbsc_core.gds: layout/cbsc_core.tcl
+	@mkdir -p build/layout
+	$(MAGIC) layout/cbsc_core.tcl > build/layout/magic.log 2>&1
+	@grep -q 'Generating output for cell cbsc_core' build/layout/magic.log
+
+# the picture of the drawn core in doc/, from its GDS
+png: build/layout/cbsc_core.gds
+	$(PYTHON) -c "import klayout.lay as lay; view = lay.LayoutView(); view.load_layout('build/layout/cbsc_core.gds', True); view.max_hier(); view.zoom_fit(); view.save_image('doc/cbsc_core.png', 1400, 560)"
 
 # xschem exits 1 without a netlist where HOME has no .xschem folder
 build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.sch)
@@ -22,6 +35,7 @@ signoff: netlist
 	@echo "open items (signoff/pending):"
 	@sed 's/^/  /' signoff/pending
 	signoff run $(CONFIG)
+	signoff run signoff/cbsc_core.toml
 
 test: netlist unit signoff
 

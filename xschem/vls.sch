@@ -33,14 +33,69 @@ C {lab_pin.sym} 20 110 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 20 80 0 1 {name=l8 lab=vss}
 T {2.5x mvcn1 at its length, weak inversion at 2 uA} 40 70 0 0 0.2 0.2 {}
 T {shift capacitors, x = c1/c2} 400 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=C2 model=cap_mim_m3_1 W=11.14 L=11.14 MF=1 spiceprefix=X}
-C {lab_pin.sym} 400 -30 0 0 {name=l9 lab=t2}
-C {lab_pin.sym} 400 30 0 0 {name=l10 lab=vg}
-T {0.255 pF on vrefp} 420 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=C1 model=cap_mim_m3_1 W=12.33 L=12.33 MF=1 spiceprefix=X}
-C {lab_pin.sym} 600 -30 0 0 {name=l11 lab=t1}
-C {lab_pin.sym} 600 30 0 0 {name=l12 lab=vg}
-T {0.312 pF on vrefn, x = 1.22 alone} 620 -10 0 0 0.2 0.2 {}
+T {0.255 pF on vrefp, 9 units} 400 -300 0 0 0.2 0.2 {}
+T {0.312 pF on vrefn, x = 1.22 alone, 11 units} 400 -460 0 0 0.2 0.2 {}
+T {c1 and c2 drawn as interleaved 3.61 um units, separate so that each has its own mismatch: 11 units give 0.3127 pF against 0.3122 pF of one 12.33 um plate and 9 units 0.2559 pF against 0.2555 pF of one 11.14 um plate by the kit model at tt} 400 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -220 0 0 {name=C2a model=cap_mim_m3_1 W=3.61 L=3.61 MF=1 spiceprefix=X}
+C {lab_pin.sym} 400 -250 0 0 {name=l100 lab=t2}
+C {lab_pin.sym} 400 -190 0 0 {name=l120 lab=vg}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 480 -220 0 0 {name=C2b model=cap_mim_m3_1 W=3.61 L=3.61 MF=1 spiceprefix=X}
+C {lab_pin.sym} 480 -250 0 0 {name=l101 lab=t2}
+C {lab_pin.sym} 480 -190 0 0 {name=l121 lab=vg}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 -220 0 0 {name=C2c model=cap_mim_m3_1 W=3.61 L=3.61 MF=1 spiceprefix=X}
+C {lab_pin.sym} 560 -250 0 0 {name=l102 lab=t2}
+C {lab_pin.sym} 560 -190 0 0 {name=l122 lab=vg}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 -220 0 0 {name=C2d model=cap_mim_m3_1 W=3.61 L=3.61 MF=1 spiceprefix=X}
+C {lab_pin.sym} 640 -250 0 0 {name=l103 lab=t2}
+C {lab_pin.sym} 640 -190 0 0 {name=l123 lab=vg}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 -220 0 0 {name=C2e model=cap_mim_m3_1 W=3.61 L=3.61 MF=1 spiceprefix=X}
+C {lab_pin.sym} 720 -250 0 0 {name=l104 lab=t2}
+C {lab_pin.sym} 720 -190 0 0 {name=l124 lab=vg}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -220 0 0 {name=C2f model=cap_mim_m3_1 W=3.61 L=3.61 MF=1 spiceprefix=X}
+C {lab_pin.sym} 800 -250 0 0 {name=l105 lab=t2}
+C {lab_pin.sym} 800 -190 0 0 {name=l125 lab=vg}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 880 -220 0 0 {name=C2g model=cap_mim_m3_1 W=3.61 L=3.61 MF=1 spiceprefix=X}
+C {lab_pin.sym} 880 -250 0 0 {name=l106 lab=t2}
+C {lab_pin.sym} 880 -190 0 0 {name=l126 lab=vg}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 -220 0 0 {name=C2h model=cap_mim_m3_1 W=3.61 L=3.61 MF=1 spiceprefix=X}
+C {lab_pin.sym} 960 -250 0 0 {name=l107 lab=t2}
+C {lab_pin.sym} 960 -190 0 0 {name=l127 lab=vg}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 -220 0 0 {name=C2i model=cap_mim_m3_1 W=3.61 L=3.61 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1040 -250 0 0 {name=l108 lab=t2}
+C {lab_pin.sym} 1040 -190 0 0 {name=l128 lab=vg}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -380 0 0 {name=C1a model=cap_mim_m3_1 W=3.61 L=3.61 MF=1 spiceprefix=X}
+C {lab_pin.sym} 400 -410 0 0 {name=l140 lab=t1}
+C {lab_pin.sym} 400 -350 0 0 {name=l160 lab=vg}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 480 -380 0 0 {name=C1b model=cap_mim_m3_1 W=3.61 L=3.61 MF=1 spiceprefix=X}
+C {lab_pin.sym} 480 -410 0 0 {name=l141 lab=t1}
+C {lab_pin.sym} 480 -350 0 0 {name=l161 lab=vg}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 -380 0 0 {name=C1c model=cap_mim_m3_1 W=3.61 L=3.61 MF=1 spiceprefix=X}
+C {lab_pin.sym} 560 -410 0 0 {name=l142 lab=t1}
+C {lab_pin.sym} 560 -350 0 0 {name=l162 lab=vg}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 -380 0 0 {name=C1d model=cap_mim_m3_1 W=3.61 L=3.61 MF=1 spiceprefix=X}
+C {lab_pin.sym} 640 -410 0 0 {name=l143 lab=t1}
+C {lab_pin.sym} 640 -350 0 0 {name=l163 lab=vg}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 -380 0 0 {name=C1e model=cap_mim_m3_1 W=3.61 L=3.61 MF=1 spiceprefix=X}
+C {lab_pin.sym} 720 -410 0 0 {name=l144 lab=t1}
+C {lab_pin.sym} 720 -350 0 0 {name=l164 lab=vg}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -380 0 0 {name=C1f model=cap_mim_m3_1 W=3.61 L=3.61 MF=1 spiceprefix=X}
+C {lab_pin.sym} 800 -410 0 0 {name=l145 lab=t1}
+C {lab_pin.sym} 800 -350 0 0 {name=l165 lab=vg}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 880 -380 0 0 {name=C1g model=cap_mim_m3_1 W=3.61 L=3.61 MF=1 spiceprefix=X}
+C {lab_pin.sym} 880 -410 0 0 {name=l146 lab=t1}
+C {lab_pin.sym} 880 -350 0 0 {name=l166 lab=vg}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 -380 0 0 {name=C1h model=cap_mim_m3_1 W=3.61 L=3.61 MF=1 spiceprefix=X}
+C {lab_pin.sym} 960 -410 0 0 {name=l147 lab=t1}
+C {lab_pin.sym} 960 -350 0 0 {name=l167 lab=vg}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 -380 0 0 {name=C1i model=cap_mim_m3_1 W=3.61 L=3.61 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1040 -410 0 0 {name=l148 lab=t1}
+C {lab_pin.sym} 1040 -350 0 0 {name=l168 lab=vg}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 -380 0 0 {name=C1j model=cap_mim_m3_1 W=3.61 L=3.61 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1120 -410 0 0 {name=l149 lab=t1}
+C {lab_pin.sym} 1120 -350 0 0 {name=l169 lab=vg}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -380 0 0 {name=C1k model=cap_mim_m3_1 W=3.61 L=3.61 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 -410 0 0 {name=l150 lab=t1}
+C {lab_pin.sym} 1200 -350 0 0 {name=l170 lab=vg}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=CX model=cap_mim_m3_1 W=10.28 L=10.28 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 0 {name=l13 lab=cxt}
 C {lab_pin.sym} 800 30 0 0 {name=l14 lab=cxb}
