@@ -14,11 +14,32 @@ drc off
 load cbsc_core
 snap internal
 
-# devices: name model w l drain gate source bulk
+# devices: name model w l drain gate source bulk, where a gap of w um
+# lines a group up with its partners across the channel
 # nfet row, left to right; the dummies of the mth group have every
 # terminal on vss
 
 set nrow {
+    gap   - 8 0 - - - -
+    m3    nfet_01v8_lvt 4 0.5 amp1 amp1 vss vss
+    m4    nfet_01v8_lvt 4 0.5 amp2 amp2 vss vss
+    gap   - 18 0 - - - -
+    m6    nfet_01v8_lvt 8 0.5 latch1 amp1 vss vss
+    m12   nfet_01v8 1 0.15 latch1 pre vss vss
+    m7    nfet_01v8_lvt 8 0.5 latch2 amp2 vss vss
+    m15   nfet_01v8 2 0.5 mirror mirror vss vss
+    m16   nfet_01v8 2 0.5 buf mirror vss vss
+    m18   nfet_01v8 0.42 0.15 drive buf vss vss
+    m20   nfet_01v8 0.5 0.15 k1 drive vss vss
+    s1n   nfet_01v8_lvt 1.6 0.15 t2 ps vrefp vss
+    s3n   nfet_01v8_lvt 1.6 0.15 t2 le vxn vss
+    s4n   nfet_01v8_lvt 1.6 0.15 t1 le vxn vss
+    s2n   nfet_01v8_lvt 1.6 0.15 t1 ps vrefn vss
+    s9n   nfet_01v8_lvt 1.6 0.15 cxt spdb vrefn vss
+    s8n   nfet_01v8_lvt 1.6 0.15 cxt spd t1 vss
+    s6n   nfet_01v8_lvt 1.6 0.15 cxb spd vg vss
+    s7n   nfet_01v8_lvt 1.6 0.15 cxb spdb vth vss
+    s5n   nfet_01v8_lvt 1.6 0.15 vg geb vth vss
     mthd  nfet_01v8 10 1 vss vss vss vss
     mth1  nfet_01v8 10 1 vth vth vss vss
     mvcn1 nfet_01v8 10 1 n1 vg vss vss
@@ -30,44 +51,27 @@ set nrow {
     mvcn1 nfet_01v8 10 1 n1 vg vss vss
     mth5  nfet_01v8 10 1 vth vth vss vss
     mthd  nfet_01v8 10 1 vss vss vss vss
-    m3    nfet_01v8_lvt 4 0.5 amp1 amp1 vss vss
-    m6    nfet_01v8_lvt 8 0.5 latch1 amp1 vss vss
-    m12   nfet_01v8 1 0.15 latch1 pre vss vss
-    m7    nfet_01v8_lvt 8 0.5 latch2 amp2 vss vss
-    m4    nfet_01v8_lvt 4 0.5 amp2 amp2 vss vss
-    m15   nfet_01v8 2 0.5 mirror mirror vss vss
-    m16   nfet_01v8 2 0.5 buf mirror vss vss
-    m18   nfet_01v8 0.42 0.15 drive buf vss vss
-    m20   nfet_01v8 0.5 0.15 k1 drive vss vss
     msw1  nfet_01v8 2 0.15 von ce n1 vss
-    msw2  nfet_01v8 2 0.15 pd vdd n2 vss
     mnk3  nfet_01v8 0.5 0.15 n3 pre vrefn vss
     mni   nfet_01v8 0.42 0.15 preb pre vss vss
-    s1n   nfet_01v8_lvt 1.6 0.15 t2 ps vrefp vss
-    s2n   nfet_01v8_lvt 1.6 0.15 t1 ps vrefn vss
-    s3n   nfet_01v8_lvt 1.6 0.15 t2 le vxn vss
-    s4n   nfet_01v8_lvt 1.6 0.15 t1 le vxn vss
-    s5n   nfet_01v8_lvt 1.6 0.15 vg geb vth vss
-    s6n   nfet_01v8_lvt 1.6 0.15 cxb spd vg vss
-    s7n   nfet_01v8_lvt 1.6 0.15 cxb spdb vth vss
-    s8n   nfet_01v8_lvt 1.6 0.15 cxt spd t1 vss
-    s9n   nfet_01v8_lvt 1.6 0.15 cxt spdb vrefn vss
+    msw2  nfet_01v8 2 0.15 pd vdd n2 vss
     msb1  nfet_01v8 0.5 0.15 vop ce nb1 vss
     mnb1  nfet_01v8 2 2 nb1 vctl vss vss
     mnr   nfet_01v8 2 2 vbn vbn vss vss
     mnb2  nfet_01v8 2 2 nb2 vctl vss vss
     msb2  nfet_01v8 0.5 0.15 von ce nb2 vss
     ms5   nfet_01v8 0.42 0.15 m1t ps vbn vss
-    ms6   nfet_01v8 0.42 0.15 m2t ps vbn vss
     ms7   nfet_01v8 0.42 0.15 m1t pt vctl vss
     ms8   nfet_01v8 0.42 0.15 m2t pt vctl vss
+    ms6   nfet_01v8 0.42 0.15 m2t ps vbn vss
     c1n   nfet_01v8_lvt 1.6 0.15 m1b ps vcm vss
-    c2n   nfet_01v8_lvt 1.6 0.15 m2b ps vcm vss
     c3n   nfet_01v8_lvt 1.6 0.15 m1b pt vop vss
     c4n   nfet_01v8_lvt 1.6 0.15 m2b pt von vss
+    c2n   nfet_01v8_lvt 1.6 0.15 m2b ps vcm vss
 }
 
-# pfet row; the input pair and its dummies sit in their own well on tail
+# pfet row in three groups; the input pair and its dummies sit in their own
+# well on tail
 
 set tailrow {
     m12d  pfet_01v8_lvt 12 0.35 tail tail tail tail
@@ -78,7 +82,7 @@ set tailrow {
     m12d  pfet_01v8_lvt 12 0.35 tail tail tail tail
 }
 
-set prow {
+set krow {
     m5    pfet_01v8_lvt 10 0.5 tail ik vdd vdd
     m0    pfet_01v8_lvt 10 0.5 ik ik vdd vdd
     m5    pfet_01v8_lvt 10 0.5 tail ik vdd vdd
@@ -90,6 +94,19 @@ set prow {
     m9    pfet_01v8_lvt 2 0.35 latch2 latch2 vdd vdd
     m17   pfet_01v8 0.5 0.15 drive buf vdd vdd
     m19   pfet_01v8 1 0.15 k1 drive vdd vdd
+    s1p   pfet_01v8_lvt 3.7 0.35 vrefp psb t2 vdd
+    s3p   pfet_01v8_lvt 3.7 0.35 vxn leb t2 vdd
+    s4p   pfet_01v8_lvt 3.7 0.35 vxn leb t1 vdd
+    s2p   pfet_01v8_lvt 3.7 0.35 vrefn psb t1 vdd
+    s9p   pfet_01v8_lvt 3.7 0.35 vrefn spd cxt vdd
+    s8p   pfet_01v8_lvt 3.7 0.35 t1 spdb cxt vdd
+    s6p   pfet_01v8_lvt 3.7 0.35 vg spdb cxb vdd
+    s7p   pfet_01v8_lvt 3.7 0.35 vth spd cxb vdd
+    s5p   pfet_01v8_lvt 3.7 0.35 vth ge vg vdd
+    mpth  pfet_01v8 2 2 vth ibf vdd vdd
+}
+
+set crow {
     mp1   pfet_01v8 5.25 0.35 pd pd vdd vdd
     mp2   pfet_01v8 5.25 0.35 n3 pd vdd vdd
     mp2   pfet_01v8 5.25 0.35 n3 pd vdd vdd
@@ -97,39 +114,30 @@ set prow {
     msw3  pfet_01v8 4 0.15 vop ceb n3 vdd
     mpk1  pfet_01v8 0.5 0.15 vrefp preb n1 vdd
     mpi   pfet_01v8 0.84 0.15 preb pre vdd vdd
-    mpth  pfet_01v8 2 2 vth ibf vdd vdd
-    mpb   pfet_01v8 5 2 ibf ibf vdd vdd
-    s1p   pfet_01v8_lvt 3.7 0.35 vrefp psb t2 vdd
-    s2p   pfet_01v8_lvt 3.7 0.35 vrefn psb t1 vdd
-    s3p   pfet_01v8_lvt 3.7 0.35 vxn leb t2 vdd
-    s4p   pfet_01v8_lvt 3.7 0.35 vxn leb t1 vdd
-    s5p   pfet_01v8_lvt 3.7 0.35 vth ge vg vdd
-    s6p   pfet_01v8_lvt 3.7 0.35 vg spdb cxb vdd
-    s7p   pfet_01v8_lvt 3.7 0.35 vth spd cxb vdd
-    s8p   pfet_01v8_lvt 3.7 0.35 t1 spdb cxt vdd
-    s9p   pfet_01v8_lvt 3.7 0.35 vrefn spd cxt vdd
     mpa1  pfet_01v8 2 2 na1 ibf vdd vdd
     msa1  pfet_01v8 1 0.15 vop ceb na1 vdd
     mpr   pfet_01v8 2 2 vbn ibf vdd vdd
     msa2  pfet_01v8 1 0.15 von ceb na2 vdd
     mpa2  pfet_01v8 2 2 na2 ibf vdd vdd
     c1p   pfet_01v8_lvt 3.7 0.35 vcm psb m1b vdd
-    c2p   pfet_01v8_lvt 3.7 0.35 vcm psb m2b vdd
     c3p   pfet_01v8_lvt 3.7 0.35 vop ptb m1b vdd
     c4p   pfet_01v8_lvt 3.7 0.35 von ptb m2b vdd
+    c2p   pfet_01v8_lvt 3.7 0.35 vcm psb m2b vdd
+    mpb   pfet_01v8 5 2 ibf ibf vdd vdd
 }
 
 # capacitors: name side top bottom; c1 and c2 of the level-shifter are
-# 3.61 um units, 11 on t1 and 9 on t2, interleaved
+# 3.61 um units, 11 on t1 and 9 on t2, interleaved on one shared bottom
+# plate, which takes the only stub of vg
 
-set caps {}
+set shifters {}
 foreach plate {t1 t2 t1 t2 t1 t2 t1 t2 t1 t2 t1 t1 t2 t1 t2 t1 t2 t1 t2 t1} {
-    lappend caps cu 3.61 $plate vg
+    lappend shifters cu 3.61 $plate vg
 }
-lappend caps cx 10.28 cxt cxb  cc1 6.18 vctl vop  cc2 6.18 vctl von
-lappend caps cm1 4.33 m1t m1b  cm2 4.33 m2t m2b
+set caps {cx 10.28 cxt cxb  cc1 6.18 vctl vop  cc2 6.18 vctl von
+    cm1 4.33 m1t m1b  cm2 4.33 m2t m2b}
 
-# ports, each on its own track first
+# ports
 
 set ports {vxp vxn vop von vcm vrefp vrefn pre ce ceb le leb pt ptb ps psb
     spd spdb k1 ik ibf vdd vss ge geb}
@@ -137,7 +145,7 @@ set ports {vxp vxn vop von vcm vrefp vrefn pre ce ceb le leb pt ptb ps psb
 # geometry in um
 
 set pitch 0.9
-set trackpitch 0.9
+set trackpitch 0.7
 set gap 0.6
 
 proc nm {v} { return [expr {round($v * 200.0)}] }
@@ -245,6 +253,7 @@ proc transistor {side x edge w l drain gate source bulk cell} {
             square via2 $x2 $y2 0.28
             rect m3 [expr {$x2 - 0.25}] [expr {$y3 - 0.25}] [expr {$x2 + 0.25}] [expr {$y2 + 0.25}]
             square via3 $x2 $y3 0.32
+            square m4 $x2 $y3 0.4
             stub $net $x2 $y3 m4
         }
     }
@@ -256,6 +265,11 @@ proc row {side x edge devices} {
     global pitch gap
     set last 0
     foreach {name model w l drain gate source bulk} $devices {
+        if {$name eq "gap"} {
+            set x [expr {$x + $last + $w}]
+            set last 0
+            continue
+        }
         set cell [mosfet $model $w $l $side]
         lassign [ringbox $cell] rx1 ry1 rx2 ry2
         set sd [expr {$l / 2.0 + 0.145}]
@@ -268,85 +282,125 @@ proc row {side x edge devices} {
     return [expr {$x + $last}]
 }
 
-# rows
+# capacitors in a row from x with their plates' lower edge on edge; with a
+# shared bottom plate only the first takes a bottom stub. The generator
+# centres the plate 0.73 um left of the cell's origin and puts the bottom
+# plate's metal4 1.2 um right of it
+
+proc capacitors {x edge list shared} {
+    set first 1
+    set x0 $x
+    foreach {name w top bottom} $list {
+        set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $w l $w]
+        lassign [ringbox $cell] bx1 by1 bx2 by2
+        set cx [expr {$x - $bx1}]
+        set cy [expr {$edge - $by1}]
+        place $cell $cx $cy
+        stub $top [expr {$cx - 0.73}] [expr {$cy - $w / 2.0 + 0.3}] m4
+        set xbottom [expr {$cx + $bx2 + 1.2}]
+        if {$first || !$shared} {
+            stub $bottom $xbottom [expr {$cy - $w / 2.0 - 0.1}] m4
+        }
+        set first 0
+        set x [expr {$xbottom + 1.6}]
+    }
+    if {$shared} {
+        rect m3 $x0 $edge [expr {$xbottom + 0.3}] [expr {$edge + $by2 - $by1}]
+    }
+    return $x
+}
+
+# the pfet row and capacitors are drawn far up and moved down onto the
+# channel once its tracks are known
 
 set nedge 0
-set netlist {}
-foreach net $ports { lappend netlist $net }
-foreach {name model w l d g s b} [concat $nrow $tailrow $prow] {
-    foreach net [list $d $g $s $b] {
-        if {[lsearch -exact $netlist $net] < 0} { lappend netlist $net }
-    }
-}
-foreach {name w top bottom} $caps {
-    foreach net [list $top $bottom] {
-        if {[lsearch -exact $netlist $net] < 0} { lappend netlist $net }
-    }
-}
-set ybase [expr {$nedge + 2.0}]
-set pedge [expr {$ybase + [llength $netlist] * $trackpitch + 1.5}]
-
+set far 1000.0
 set nend [row n 0 $nedge $nrow]
-set tailend [row p 0 $pedge $tailrow]
-set pstart [expr {$tailend + 3.0}]
-set pend [row p $pstart $pedge $prow]
+set tailend [row p 0 $far $tailrow]
+set kstart [expr {$tailend + 3.0}]
+set kend [row p $kstart $far $krow]
+set capstart [expr {$kend + 1.5}]
+set x [capacitors $capstart [expr {$far + 1.0}] $shifters 1]
+set x [capacitors $x [expr {$far + 1.0}] $caps 0]
+set cstart [expr {$x + 1.5}]
+set cend [row p $cstart $far $crow]
 
 # one well over each pfet group, so that the devices' own wells merge
 
-set ptop [expr {$pedge + 16.0}]
-rect nwell 0.3 [expr {$pedge - 0.4}] [expr {$tailend - 0.3}] $ptop
-rect nwell [expr {$pstart + 0.3}] [expr {$pedge - 0.4}] [expr {$pend - 0.3}] $ptop
-
-# capacitors beside the pfets; the generator centres the plate 0.73 um left
-# of the cell's origin and puts the bottom plate's metal4 1.2 um right of it
-
-set x [expr {max($pend, $nend) + 2.0}]
-foreach {name w top bottom} $caps {
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $w l $w]
-    lassign [ringbox $cell] bx1 by1 bx2 by2
-    set cx [expr {$x - $bx1}]
-    set cy [expr {$pedge + 1.0 - $by1}]
-    place $cell $cx $cy
-    set ytop [expr {$cy - $w / 2.0 + 0.3}]
-    stub $top [expr {$cx - 0.73}] $ytop m4
-    set xbot [expr {$cx + $bx2 + 1.2}]
-    set ybot [expr {$cy - $w / 2.0 - 0.1}]
-    stub $bottom $xbot $ybot m4
-    set x [expr {$xbot + 1.6}]
+set wells [list 0 $tailend $kstart $kend $cstart $cend]
+foreach {x1 x2} $wells {
+    rect nwell [expr {$x1 + 0.3}] [expr {$far - 0.4}] [expr {$x2 - 0.3}] [expr {$far + 16.0}]
 }
 
-# channel: one metal3 track a net, with a via where each stub meets it
+# channel: each net has one metal3 track; nets whose spans do not overlap
+# share a row, filled from the left, and every stub has a via where it meets
+# its own track
 
-set index 0
-foreach net $netlist {
-    set ytrack($net) [expr {$ybase + $index * $trackpitch}]
-    incr index
+foreach s $stubs {
+    lassign $s net x
+    lappend span($net) $x
+}
+set order {}
+foreach net [array names span] {
+    set xs [lsort -real $span($net)]
+    set x1 [lindex $xs 0]
+    lappend order [list $net $x1 [expr {max([lindex $xs end], $x1 + 0.6)}]]
+}
+set ends {}
+foreach item [lsort -real -index 1 $order] {
+    lassign $item net x1 x2
+    set row 0
+    while {$row < [llength $ends] && [lindex $ends $row] > $x1 - 1.2} { incr row }
+    if {$row == [llength $ends]} { lappend ends $x2 } else { lset ends $row $x2 }
+    set track($net) [list $row $x1 $x2]
+}
+set ybase [expr {$nedge + 2.0}]
+set pedge [expr {$ybase + ([llength $ends] - 1) * $trackpitch + 2.2}]
+set shift [expr {$far - $pedge}]
+
+box values [nm -20] [nm [expr {$far - 30}]] [nm [expr {$cend + 20}]] [nm [expr {$far + 60}]]
+select area
+move s [nm $shift]
+select clear
+
+puts "net track x1 x2"
+foreach net [lsort [array names track]] {
+    lassign $track($net) row x1 x2
+    set ytrack($net) [expr {$ybase + $row * $trackpitch}]
+    puts [format "%-8s %3d %8.2f %8.2f" $net $row $x1 $x2]
+    hwire m3 $ytrack($net) $x1 $x2 0.3
 }
 foreach s $stubs {
     lassign $s net x y layer
     set yt $ytrack($net)
     if {$layer eq "m2"} {
-        vwire m2 $x $y [expr {$yt + 0.15}] 0.3
+        vwire m2 $x $y [expr {$yt + 0.15}] 0.2
         square m2 $x $yt 0.4
         square via2 $x $yt 0.28
     } else {
-        vwire m4 $x $y $yt 0.4
+        set y [expr {$y - $shift}]
+        vwire m4 $x $y $yt 0.3
+        square m4 $x $yt 0.4
         square via3 $x $yt 0.32
     }
-    lappend span($net) $x
+    square m3 $x $yt 0.4
+    lappend vias($net) $x
 }
-foreach net $netlist {
-    set xs [lsort -real $span($net)]
-    set x1 [expr {[lindex $xs 0] - 0.3}]
-    if {[lsearch -exact $ports $net] >= 0} { set x1 -3.0 }
-    hwire m3 $ytrack($net) $x1 [lindex $xs end] 0.4
+
+# pads closer than the metal3 spacing are joined, so that no notch is left
+foreach net [array names vias] {
+    set xs [lsort -real $vias($net)]
+    foreach x1 [lrange $xs 0 end-1] x2 [lrange $xs 1 end] {
+        if {$x2 - $x1 < 0.75} { hwire m3 $ytrack($net) $x1 $x2 0.4 }
+    }
 }
 
 # port labels on the left ends of their tracks
 
 foreach net $ports {
+    lassign $track($net) row x1
     set y $ytrack($net)
-    box values [nm -3.0] [nm [expr {$y - 0.2}]] [nm -2.6] [nm [expr {$y + 0.2}]]
+    box values [nm [expr {$x1 - 0.2}]] [nm [expr {$y - 0.2}]] [nm [expr {$x1 + 0.2}]] [nm [expr {$y + 0.2}]]
     label $net c m3
     port make
 }
