@@ -31,6 +31,19 @@ set nrow {
     m16   nfet_01v8 2 0.5 buf mirror vss vss
     m18   nfet_01v8 0.42 0.15 drive buf vss vss
     m20   nfet_01v8 0.5 0.15 k1 drive vss vss
+    msb1  nfet_01v8 0.5 0.15 vop ce nb1 vss
+    mnb1  nfet_01v8 2 2 nb1 vctl vss vss
+    mnr   nfet_01v8 2 2 vbn vbn vss vss
+    mnb2  nfet_01v8 2 2 nb2 vctl vss vss
+    msb2  nfet_01v8 0.5 0.15 von ce nb2 vss
+    ms5   nfet_01v8 0.42 0.15 m1t ps vbn vss
+    ms7   nfet_01v8 0.42 0.15 m1t pt vctl vss
+    ms8   nfet_01v8 0.42 0.15 m2t pt vctl vss
+    ms6   nfet_01v8 0.42 0.15 m2t ps vbn vss
+    c1n   nfet_01v8_lvt 1.6 0.15 m1b ps vcm vss
+    c3n   nfet_01v8_lvt 1.6 0.15 m1b pt vop vss
+    c4n   nfet_01v8_lvt 1.6 0.15 m2b pt von vss
+    c2n   nfet_01v8_lvt 1.6 0.15 m2b ps vcm vss
     s1n   nfet_01v8_lvt 1.6 0.15 t2 ps vrefp vss
     s3n   nfet_01v8_lvt 1.6 0.15 t2 le vxn vss
     s4n   nfet_01v8_lvt 1.6 0.15 t1 le vxn vss
@@ -55,23 +68,10 @@ set nrow {
     mnk3  nfet_01v8 0.5 0.15 n3 pre vrefn vss
     mni   nfet_01v8 0.42 0.15 preb pre vss vss
     msw2  nfet_01v8 2 0.15 pd vdd n2 vss
-    msb1  nfet_01v8 0.5 0.15 vop ce nb1 vss
-    mnb1  nfet_01v8 2 2 nb1 vctl vss vss
-    mnr   nfet_01v8 2 2 vbn vbn vss vss
-    mnb2  nfet_01v8 2 2 nb2 vctl vss vss
-    msb2  nfet_01v8 0.5 0.15 von ce nb2 vss
-    ms5   nfet_01v8 0.42 0.15 m1t ps vbn vss
-    ms7   nfet_01v8 0.42 0.15 m1t pt vctl vss
-    ms8   nfet_01v8 0.42 0.15 m2t pt vctl vss
-    ms6   nfet_01v8 0.42 0.15 m2t ps vbn vss
-    c1n   nfet_01v8_lvt 1.6 0.15 m1b ps vcm vss
-    c3n   nfet_01v8_lvt 1.6 0.15 m1b pt vop vss
-    c4n   nfet_01v8_lvt 1.6 0.15 m2b pt von vss
-    c2n   nfet_01v8_lvt 1.6 0.15 m2b ps vcm vss
 }
 
-# pfet row in three groups; the input pair and its dummies sit in their own
-# well on tail
+# pfet row in groups; the input pair and its dummies sit in their own well
+# on tail
 
 set tailrow {
     m12d  pfet_01v8_lvt 12 0.35 tail tail tail tail
@@ -94,26 +94,9 @@ set krow {
     m9    pfet_01v8_lvt 2 0.35 latch2 latch2 vdd vdd
     m17   pfet_01v8 0.5 0.15 drive buf vdd vdd
     m19   pfet_01v8 1 0.15 k1 drive vdd vdd
-    s1p   pfet_01v8_lvt 3.7 0.35 vrefp psb t2 vdd
-    s3p   pfet_01v8_lvt 3.7 0.35 vxn leb t2 vdd
-    s4p   pfet_01v8_lvt 3.7 0.35 vxn leb t1 vdd
-    s2p   pfet_01v8_lvt 3.7 0.35 vrefn psb t1 vdd
-    s9p   pfet_01v8_lvt 3.7 0.35 vrefn spd cxt vdd
-    s8p   pfet_01v8_lvt 3.7 0.35 t1 spdb cxt vdd
-    s6p   pfet_01v8_lvt 3.7 0.35 vg spdb cxb vdd
-    s7p   pfet_01v8_lvt 3.7 0.35 vth spd cxb vdd
-    s5p   pfet_01v8_lvt 3.7 0.35 vth ge vg vdd
-    mpth  pfet_01v8 2 2 vth ibf vdd vdd
 }
 
-set crow {
-    mp1   pfet_01v8 5.25 0.35 pd pd vdd vdd
-    mp2   pfet_01v8 5.25 0.35 n3 pd vdd vdd
-    mp2   pfet_01v8 5.25 0.35 n3 pd vdd vdd
-    mp1   pfet_01v8 5.25 0.35 pd pd vdd vdd
-    msw3  pfet_01v8 4 0.15 vop ceb n3 vdd
-    mpk1  pfet_01v8 0.5 0.15 vrefp preb n1 vdd
-    mpi   pfet_01v8 0.84 0.15 preb pre vdd vdd
+set cmrow {
     mpa1  pfet_01v8 2 2 na1 ibf vdd vdd
     msa1  pfet_01v8 1 0.15 vop ceb na1 vdd
     mpr   pfet_01v8 2 2 vbn ibf vdd vdd
@@ -126,7 +109,30 @@ set crow {
     mpb   pfet_01v8 5 2 ibf ibf vdd vdd
 }
 
-# capacitors: name side top bottom; c1 and c2 of the level-shifter are
+set lsrow {
+    s1p   pfet_01v8_lvt 3.7 0.35 vrefp psb t2 vdd
+    s3p   pfet_01v8_lvt 3.7 0.35 vxn leb t2 vdd
+    s4p   pfet_01v8_lvt 3.7 0.35 vxn leb t1 vdd
+    s2p   pfet_01v8_lvt 3.7 0.35 vrefn psb t1 vdd
+    s9p   pfet_01v8_lvt 3.7 0.35 vrefn spd cxt vdd
+    s8p   pfet_01v8_lvt 3.7 0.35 t1 spdb cxt vdd
+    s6p   pfet_01v8_lvt 3.7 0.35 vg spdb cxb vdd
+    s7p   pfet_01v8_lvt 3.7 0.35 vth spd cxb vdd
+    s5p   pfet_01v8_lvt 3.7 0.35 vth ge vg vdd
+    mpth  pfet_01v8 2 2 vth ibf vdd vdd
+}
+
+set chrow {
+    mp1   pfet_01v8 5.25 0.35 pd pd vdd vdd
+    mp2   pfet_01v8 5.25 0.35 n3 pd vdd vdd
+    mp2   pfet_01v8 5.25 0.35 n3 pd vdd vdd
+    mp1   pfet_01v8 5.25 0.35 pd pd vdd vdd
+    msw3  pfet_01v8 4 0.15 vop ceb n3 vdd
+    mpk1  pfet_01v8 0.5 0.15 vrefp preb n1 vdd
+    mpi   pfet_01v8 0.84 0.15 preb pre vdd vdd
+}
+
+# capacitors: name width top bottom; c1 and c2 of the level-shifter are
 # 3.61 um units, 11 on t1 and 9 on t2, interleaved on one shared bottom
 # plate, which takes the only stub of vg
 
@@ -134,8 +140,8 @@ set shifters {}
 foreach plate {t1 t2 t1 t2 t1 t2 t1 t2 t1 t2 t1 t1 t2 t1 t2 t1 t2 t1 t2 t1} {
     lappend shifters cu 3.61 $plate vg
 }
-set caps {cx 10.28 cxt cxb  cc1 6.18 vctl vop  cc2 6.18 vctl von
-    cm1 4.33 m1t m1b  cm2 4.33 m2t m2b}
+set cmcaps {cc1 6.18 vctl vop  cc2 6.18 vctl von  cm1 4.33 m1t m1b  cm2 4.33 m2t m2b}
+set cxcap {cx 10.28 cxt cxb}
 
 # ports
 
@@ -145,7 +151,7 @@ set ports {vxp vxn vop von vcm vrefp vrefn pre ce ceb le leb pt ptb ps psb
 # geometry in um
 
 set pitch 0.9
-set trackpitch 0.7
+set trackpitch 0.9
 set gap 0.6
 
 proc nm {v} { return [expr {round($v * 200.0)}] }
@@ -316,18 +322,26 @@ proc capacitors {x edge list shared} {
 set nedge 0
 set far 1000.0
 set nend [row n 0 $nedge $nrow]
-set tailend [row p 0 $far $tailrow]
-set kstart [expr {$tailend + 3.0}]
-set kend [row p $kstart $far $krow]
-set capstart [expr {$kend + 1.5}]
-set x [capacitors $capstart [expr {$far + 1.0}] $shifters 1]
-set x [capacitors $x [expr {$far + 1.0}] $caps 0]
-set cstart [expr {$x + 1.5}]
-set cend [row p $cstart $far $crow]
+
+# the top band: pfet groups, each under its own well, and capacitors
+
+set top [list pfets $tailrow pfets $krow pfets $cmrow caps $cmcaps pfets $lsrow \
+    pfets $chrow shared $shifters caps $cxcap]
+set x 0
+set wells {}
+foreach {kind list} $top {
+    if {$kind eq "pfets"} {
+        set start [expr {$x + 3.0 * ($x > 0)}]
+        set x [row p $start $far $list]
+        lappend wells $start $x
+    } else {
+        set x [capacitors [expr {$x + 1.5}] [expr {$far + 1.0}] $list [expr {$kind eq "shared"}]]
+    }
+}
+set cend $x
 
 # one well over each pfet group, so that the devices' own wells merge
 
-set wells [list 0 $tailend $kstart $kend $cstart $cend]
 foreach {x1 x2} $wells {
     rect nwell [expr {$x1 + 0.3}] [expr {$far - 0.4}] [expr {$x2 - 0.3}] [expr {$far + 16.0}]
 }
