@@ -44,6 +44,10 @@ set nrow {
     c3n   nfet_01v8_lvt 1.6 0.15 m1b pt vop vss
     c4n   nfet_01v8_lvt 1.6 0.15 m2b pt von vss
     c2n   nfet_01v8_lvt 1.6 0.15 m2b ps vcm vss
+    msw1  nfet_01v8 2 0.15 von ce n1 vss
+    mnk3  nfet_01v8 0.5 0.15 n3 pre vrefn vss
+    mni   nfet_01v8 0.42 0.15 preb pre vss vss
+    msw2  nfet_01v8 2 0.15 pd vdd n2 vss
     s1n   nfet_01v8_lvt 1.6 0.15 t2 ps vrefp vss
     s3n   nfet_01v8_lvt 1.6 0.15 t2 le vxn vss
     s4n   nfet_01v8_lvt 1.6 0.15 t1 le vxn vss
@@ -64,10 +68,6 @@ set nrow {
     mvcn1 nfet_01v8 10 1 n1 vg vss vss
     mth5  nfet_01v8 10 1 vth vth vss vss
     mthd  nfet_01v8 10 1 vss vss vss vss
-    msw1  nfet_01v8 2 0.15 von ce n1 vss
-    mnk3  nfet_01v8 0.5 0.15 n3 pre vrefn vss
-    mni   nfet_01v8 0.42 0.15 preb pre vss vss
-    msw2  nfet_01v8 2 0.15 pd vdd n2 vss
 }
 
 # pfet row in groups; the input pair and its dummies sit in their own well
@@ -325,8 +325,8 @@ set nend [row n 0 $nedge $nrow]
 
 # the top band: pfet groups, each under its own well, and capacitors
 
-set top [list pfets $tailrow pfets $krow pfets $cmrow caps $cmcaps pfets $lsrow \
-    pfets $chrow shared $shifters caps $cxcap]
+set top [list pfets $tailrow pfets $krow pfets $cmrow caps $cmcaps pfets $chrow \
+    pfets $lsrow caps $cxcap shared $shifters]
 set x 0
 set wells {}
 foreach {kind list} $top {
