@@ -31,11 +31,15 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# the drawn core's own configuration runs beside the whole modulator's, and its log follows
 signoff: netlist
 	@echo "open items (signoff/pending):"
 	@sed 's/^/  /' signoff/pending
-	signoff run $(CONFIG)
-	signoff run signoff/cbsc_core.toml
+	@mkdir -p build/signoff
+	signoff run signoff/cbsc_core.toml > build/signoff/cbsc_core.log 2>&1 & core=$$!; \
+	signoff run $(CONFIG); dsm=$$?; \
+	wait $$core; core=$$?; cat build/signoff/cbsc_core.log; \
+	exit $$(( dsm != 0 || core != 0 ))
 
 test: netlist unit signoff
 

@@ -274,13 +274,28 @@ Review of the first cut
        plate moves (first tried in 70c0b9e, landed in c8b38a6 with CX at 220 fF; Design failures,
        "Spare capacitor takes charge from Vinx in the slow mode")
      - int_offset nominal (run F in the run history): -25.9 mV at 2 MHz and -13.6 mV at 8 MHz, both at
-       VCM (open). With the switches (run T): -3.6 mV at 2 MHz and -25.0 mV at 8 MHz. Over the 30 seeds
-       of run K the mean at VCM is -8.7 mV at 2 MHz and -19.8 mV at 8 MHz (open with the offset row)
+       VCM. With the switches (run T): -3.6 mV at 2 MHz and -25.0 mV at 8 MHz. At 8 MHz CX joins C1,
+       which moves the shift network's balance point below the crossing, so each transfer still took
+       charge from vxn alone: -12.1 to -24.1 mV over the four corners (run AI). A switched capacitor
+       on vxp now takes a matching charge (76dad36; Design failures, "The fast mode's shift takes
+       charge from vxn alone"): -6.7 to +3.9 mV over the corners, modes and input common modes (run
+       AI), met. Over 30 seeds at tt the offset row reads -53.0 mV against -70.0 mV (run AK), open
+       with K1's mismatch
    * - C7
      - The integrator, cmfb and bias benches do not reach the loop's worst conditions
      - serious
-     - not fixed yet
-     - none yet
+     - bba2a03: the integrator bench clears Ci in its warm-up only, gives each input common mode 15
+       clocks and takes each step as a difference of end states, with the state held within
+       +-0.35 V; the cmfb bench pushes the CMFB's own control voltage 0.2 V either way and reads the
+       common mode at S at 0 and +-0.8 V of input; the bias bench adds a 100 us supply ramp and holds
+       the current to a 10 to 30 uA window. int_offset still clears each group (open)
+     - run AM in the run history. The crossing common mode now moves 17.8 to 19.7 mV for 20 mV of
+       input common mode (about 4 mV before). Each bench failed with its part removed, by hand on
+       scratch copies: the cmfb's correcting branches cut (no copy leaves the 20 mV band, so the post
+       script stops), the bias start-up cut (start_us 119 us against 18.7 us on the old bench), and
+       the per-clock clear put back into the integrator bench (the common-mode shift falls to
+       3.85 mV). transfer_inl now misses at 8 MHz (0.185% at tt, 0.413% at ss_cold) and dac_mid at
+       every corner but ss_hot, 2 MHz, both open
    * - C8
      - The pfet charging switch starves the mirror at peak current at ss_cold
      - serious
@@ -326,7 +341,12 @@ Review of the first cut
        by 41 to 58 mV because the quantizer's code changed at the next CLK edge; run Q has none
        (Design failures, "Quantizer latch flipped at the CLK edge in the slow mode"). At u = 0 many
        codes are +1 or -1 where the equations from reset give 0: the loop works off the
-       integrators' per-clock errors
+       integrators' per-clock errors. Run AF (c8b38a6): int1 at most 9.9 mV, int2 meets 5 mV at
+       2 MHz but lost a constant 16.7 mV a clock at 8 MHz, traced to the level-shifter's one-sided
+       charge (C6). Run AJ (76dad36, with the charge balance): at 8 MHz int1 at most 6.7 mV and int2
+       2.1 mV (met for int2); at 2 MHz int2 reads 10.9 mV in the first 15 clocks after reset, as the
+       common mode settles, and within 2.5 mV after them, while int1's error follows the code
+       (-5.5 mV at v = +1, +7.1 mV at v = -1, largest 12.9 mV at u = 0.4 V), so both aims stay open
 
 Review of the corner work
 -------------------------

@@ -424,3 +424,38 @@ remain and the capacitor is sized on the offset, not on the charge. Its switches
 low-threshold where they pass vxp. Transmission gates added about 15 fF of their own, which
 over-corrected both modes, and with a plain nfet on vxp the 8 MHz figure at ss_cold sat 3 to 4 mV
 further from zero than with the low-threshold one.
+
+The per-clock clear hid a state-dependent step
+----------------------------------------------
+
+With Ci cleared in every p1, each transfer of the integrator bench started from zero, so the step's
+dependence on the state before it never showed. Held across the sweep as in the loop (bba2a03), the
+step moves by 0.13 to 0.72% of the state before it, most at ss_cold, 8 MHz, and the plain straight-
+line fit gave inl_raw_pct 0.219% at tt, 8 MHz and 0.673% at ss_cold (run AM). The post script now
+fits that term out as a pole error beside gain and offset and prints both fits. What remains,
+0.185% at tt and 0.413% at ss_cold, 8 MHz, is largest on the inputs that follow the largest steps,
+which points to a memory of the transfer before. It is not traced yet, and transfer_inl is open.
+
+Channel wiring slowed the drawn core
+------------------------------------
+
+The first layout gave each net its own metal3 track across the whole core (2,036 fF of wiring), and
+the integrator bench at tt, 8 MHz read margin_ns 8.3 ns and stop_ns 2.3 ns against 31.2 and 0.54 ns
+on the schematic. Packing nets whose spans do not overlap onto shared rows at a 0.7 um pitch cut
+the wiring to 1,465 fF but stopped transfers from crossing: n1, n3 and pd ran beside pre and preb
+for most of the core and coupled about 15 fF each. Grouping each block's pfets over its own nfets,
+a 0.9 um pitch and CX beside its switches (cxt and cxb had run 240 um and loaded vg at 8 MHz)
+brought the wiring to 1,257 fF and margin_ns to 17.7 ns at tt and 13.7 ns at ss_cold (run AN). With
+the charge-balance devices and the loop-state bench it fell to 5.1 ns at tt and below zero at
+ss_hot, 8 MHz (run AO), and K1 rose in 0.84 ns at ss_cold, 2 MHz. K1's and the charging loop's
+nodes need local wiring rather than channel tracks, so the whole-modulator configuration still
+simulates the schematic of cbsc_core.
+
+Bias start-up read the record's timepoints
+------------------------------------------
+
+The bias bench took start_us at the first record point inside 5% of the final current, so the same
+deck gave 0.0017 us under signoff sim and 0.037 us run directly, whose timepoints differ. The bench
+now interpolates the crossing. It also holds the current to a 10 to 30 uA window (20.3 uA designed,
+14.1 to 20.2 uA over the corners), because the old figure compared the current only with its own
+final value, which a reference settled far from its design current also meets (review finding C7).

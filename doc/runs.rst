@@ -4,7 +4,68 @@ Run history
 Every run behind a figure of the README, and the runs before it that the design failures and the
 review table cite, kept with the figures that each gave. A run is named by a letter (or two) and
 by the commit whose netlists it used. Figures are from the transistor schematic unless said
-otherwise; none is from an extracted layout or the model.
+otherwise. Runs AN and AO are on the extracted core; none is from the model.
+
+Runs of the charge balance and the drawn core
+---------------------------------------------
+
+- **AI**: int_offset's nominal deck (``signoff sim ... int_offset --samples 0``) at the four corners,
+  on the netlists of b3da466 (the circuits of run K, unchanged in 1f3be32) and of 76dad36 (the charge balance on vxp), four
+  runs at once beside other runs. Worst figure over the two modes and three input common modes:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - run K circuits, 8 MHz
+       - run K circuits, 2 MHz
+       - 76dad36, 8 MHz
+       - 76dad36, 2 MHz
+     * - tt
+       - -17.96 mV
+       - -7.33 mV
+       - -2.49 mV
+       - -3.12 mV
+     * - ss_cold
+       - -24.10 mV
+       - -3.93 mV
+       - -6.66 mV
+       - +3.89 mV
+     * - ff_cold
+       - -16.55 mV
+       - -6.61 mV
+       - +2.30 mV
+       - -2.78 mV
+     * - ss_hot
+       - -20.15 mV
+       - -8.08 mV
+       - -3.77 mV
+       - -3.07 mV
+
+- **AJ**: ``make loop``'s simulation on the netlists of 76dad36, two runs at a time beside other
+  runs (see Loop check).
+- **AK**: int_offset over 30 seeds at tt on the netlists of 76dad36: offset -53.0 mV (3 sigma of each
+  seed's worst figure), sigma 12.5 to 14.1 mV in each mode and input common mode, against -70.0 mV
+  in run K.
+- **AL**: the integrator bench of 1f3be32 at the four corners in both modes on the netlists of
+  76dad36. Against run K: margin_ns 30.1 ns (31.2) at tt, 8 MHz and 18.4 ns (19.95) at ss_hot,
+  8 MHz; inl_pct at most 0.0983% (ss_hot, 2 MHz) against 0.0986% (ss_cold, 8 MHz); dac_mid_mv
+  0.46 mV (0.72) at tt, 8 MHz, 22.9 mV (25.0) at ss_cold, 8 MHz, 6.16 mV (6.29) at ss_hot, 8 MHz
+  and 3.44 mV (3.98) at ff_cold, 8 MHz.
+- **AM**: the loop-state integrator, cmfb and bias benches of bba2a03 on the netlists of 1f3be32
+  (the circuits of run K): each at the four corners in both modes where it has them, the commands of
+  ``make steps`` for them at tt, and by hand on scratch copies of the netlists the same benches with
+  the part each guards removed, beside eight to ten other runs.
+- **AN**: ``signoff run signoff/cbsc_core.toml`` and the integrator bench of 1f3be32 at tt on the
+  extracted core of d760306 (before the charge-balance devices): DRC and LVS clean, 1,257 fF of
+  wiring, 18,961 um2; margin_ns 17.7 ns (8 MHz) and 117.8 ns (2 MHz) at tt against 31.2 and 153.9 ns
+  on the schematic, 13.70 ns at ss_cold, 8 MHz; inl_pct 0.137% and 0.121% at tt; stop_ns 1.05 and
+  1.12 ns; k1_rise_ns 0.32 and 0.59 ns.
+- **AO**: the integrator bench of bba2a03 on the extracted core of dd63987 with the charge-balance
+  devices drawn (19,669 um2), at the four corners in both modes, eight runs at once beside four
+  others; five of the eight ended before the rest were stopped. margin_ns 5.1 ns at tt, 4.0 ns at
+  ss_cold and 21.7 ns at ff_cold, 8 MHz, and -0.59 ns at ss_hot, 8 MHz, where 20 of 42 transfers
+  crossed; 73.8 ns at ss_cold, 2 MHz. k1_rise_ns 0.37 ns at tt and 0.84 ns at ss_cold, 2 MHz.
 
 Runs of the corner-work repairs
 -------------------------------
@@ -338,6 +399,44 @@ it before ``signoff run``.
 
 Loop check
 ----------
+
+Run **AJ** is ``make loop``'s simulation on the netlists of 76dad36, with the charge balance on vxp,
+two runs at a time beside other runs, with the same reading as run AF below:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode, input
+     - int1: largest, mean one-step error
+     - int2: largest, mean
+     - Newton iterations
+     - ngspice time
+   * - 8 MHz, u = 0
+     - 6.7 mV, +0.2 mV
+     - 2.0 mV, -0.4 mV
+     - 239,318
+     - 698 s
+   * - 8 MHz, u = 0.4 V
+     - 4.3 mV, +0.5 mV
+     - 2.1 mV, -0.6 mV
+     - 243,191
+     - 721 s
+   * - 2 MHz, u = 0
+     - 9.3 mV, +0.9 mV
+     - 10.8 mV, +3.1 mV
+     - 247,977
+     - 801 s
+   * - 2 MHz, u = 0.4 V
+     - 12.9 mV, +1.2 mV
+     - 10.9 mV, +3.0 mV
+     - 247,952
+     - 787 s
+
+At 8 MHz int2's constant loss of run AF is gone and int2 meets its 5 mV aim. At 2 MHz int2's largest
+errors are in the first 15 clocks after reset (10.8 mV at clock 6, falling to 2.2 to 2.5 mV by clock
+21), while the virtual ground's common mode settles after the large first steps (int1 read 216 mV at
+clock 2 with u = 0). int1's error follows the
+code (-5.5 mV at v = +1 and +7.1 mV at v = -1 at u = 0), as in run Q.
 
 Run **AF** is ``make loop`` on the netlists of c8b38a6, the circuits of run K, with the same reading
 as run Q below:

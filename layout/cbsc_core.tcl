@@ -48,6 +48,9 @@ set nrow {
     mnk3  nfet_01v8 0.5 0.15 n3 pre vrefn vss
     mni   nfet_01v8 0.42 0.15 preb pre vss vss
     msw2  nfet_01v8 2 0.15 pd vdd n2 vss
+    md1   nfet_01v8 0.42 0.15 td ps vrefn vss
+    md2   nfet_01v8_lvt 0.42 0.15 td le vxp vss
+    md3   nfet_01v8_lvt 0.42 0.15 td spd tdb vss
     s1n   nfet_01v8_lvt 1.6 0.15 t2 ps vrefp vss
     s3n   nfet_01v8_lvt 1.6 0.15 t2 le vxn vss
     s4n   nfet_01v8_lvt 1.6 0.15 t1 le vxn vss
@@ -142,6 +145,7 @@ foreach plate {t1 t2 t1 t2 t1 t2 t1 t2 t1 t2 t1 t1 t2 t1 t2 t1 t2 t1 t2 t1} {
 }
 set cmcaps {cc1 6.18 vctl vop  cc2 6.18 vctl von  cm1 4.33 m1t m1b  cm2 4.33 m2t m2b}
 set cxcap {cx 10.28 cxt cxb}
+set balance {cda 2 td vss  cdb 3.62 tdb vss}
 
 # ports
 
@@ -326,7 +330,7 @@ set nend [row n 0 $nedge $nrow]
 # the top band: pfet groups, each under its own well, and capacitors
 
 set top [list pfets $tailrow pfets $krow pfets $cmrow caps $cmcaps pfets $chrow \
-    pfets $lsrow caps $cxcap shared $shifters]
+    pfets $lsrow caps $balance caps $cxcap shared $shifters]
 set x 0
 set wells {}
 foreach {kind list} $top {

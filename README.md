@@ -61,6 +61,22 @@ dsm_ctrl, with its output register, SPD synchroniser and VALID, is not built yet
 Every block is a circuit of the project's own on the kit's devices, with no standard cell, ideal
 source, switch or delay inside the IP.
 
+## Layout
+
+![cbsc_core layout](doc/cbsc_core.png)
+
+cbsc_core is drawn in Magic by layout/cbsc_core.tcl from the kit's device generators: the nfets in one
+row, each block's pfets and capacitors above its own nfets, and between them a channel of metal3
+tracks, one a net, reached by metal2 stubs from below and metal4 stubs from above. Mth, Mvcn1 and
+Mvcn2 are W = 10 um, L = 1 um units in one common-centroid row with a dummy at each end, K1's input
+pair is common-centroid with dummies in its own n-well on the tail, the mirror pair is
+common-centroid, and C1 and C2 are 3.61 um units (11 and 9) interleaved on one shared bottom plate.
+The core is 19,669 um2. signoff/cbsc_core.toml is its configuration of kind analog: DRC in Magic and
+KLayout, LVS in Netgen and a capacitance-only extraction pass, and the planted layout fault (two gate
+wires of K1's input pair swapped) is caught by LVS. The channel's wiring slows K1 and the end of each
+transfer, so on the extracted core the 8 MHz transfer margin misses (run AO), and the whole
+modulator's configuration still simulates the schematic of cbsc_core until the layout's repair.
+
 ## Results
 
 Every figure is from the transistor schematic, none from an extracted layout or the model. The runs
@@ -140,8 +156,9 @@ built yet is listed in `signoff/pending`, which CI prints before `signoff run`.
 
 ## Commands
 
-`make test` builds every netlist from its schematic, runs the unit tests of the measurement code and
-then `signoff run signoff/dsm.toml`. It is the command that `.ci/run` calls. `make sim` runs the
+`make test` draws the core with Magic, builds every netlist from its schematic, runs the unit tests of
+the measurement code and then `signoff run signoff/dsm.toml` beside `signoff run
+signoff/cbsc_core.toml`, whose log follows. It is the command that `.ci/run` calls. `make sim` runs the
 whole modulator at tt and 8 MHz for 64 clocks at 0.4 V of input and prints each clock's code and
 integrator states against the loop equations.
 
@@ -156,7 +173,9 @@ integrator states against the loop equations.
 | `make crossings` | each block's shortest bench at the corner crossings of signoff/crossings.toml |
 | `make sine` | the sine bench in both modes at tt |
 | `make tgate` | the switch bench at ss_cold and ff_cold |
-| `make netlist` | the leaf netlists from xschem |
+| `make netlist` | the drawn core and the leaf netlists from xschem |
+| `make layout` | the drawn core alone, build/layout/cbsc_core.gds, from layout/cbsc_core.tcl |
+| `make png` | doc/cbsc_core.png from that GDS, with KLayout |
 
 ## Tools
 
@@ -164,8 +183,9 @@ The project needs `signoff`, the sign-off command installed on the design machin
 benches over the corners and holds every figure to the specification's limits. Only a run whose last
 line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every row that failed is on the
 pending list, and CI prints that list (signoff/pending) before `signoff run`. The project also needs
-ngspice, xschem, the sky130A PDK under `PDK_ROOT`, make, and Python 3 with NumPy, pytest and
-Matplotlib (installed by `.ci/run`).
+ngspice, xschem, Magic (which signoff also uses with Netgen and KLayout for DRC, LVS and extraction),
+the sky130A PDK under `PDK_ROOT`, make, and Python 3 with NumPy, pytest and Matplotlib (installed by
+`.ci/run`), and the klayout Python module for `make png`.
 
 ## Simulation settings
 
@@ -227,6 +247,7 @@ figures past their limits, because one step then spans K1's slow decision (run A
 | xschem/ | Leaf schematics: cbsc_core (with zcd, vls, chg, cmfb), xfer_ctl, quant, clkgen, bias, tgate |
 | spice/ | Hand-written levels above the leaves: int1, int2, dsm |
 | benches/ | ngspice decks and the Python post scripts that read their records |
-| signoff/ | dsm.toml, the locked dsm.limits.toml, pending, and crossings.toml for `make crossings` |
+| layout/ | cbsc_core.tcl, the Magic script that draws cbsc_core from the kit's device generators |
+| signoff/ | dsm.toml, the locked dsm.limits.toml, cbsc_core.toml for the drawn core, pending, and crossings.toml for `make crossings` |
 | tests/ | Unit tests of the measurement code, and faults/ with the planted faults of signoff's faults check |
-| doc/ | design_review.rst, failures.rst, runs.rst, and the spectra of `make sine` |
+| doc/ | design_review.rst, failures.rst, runs.rst, the layout of the core (cbsc_core.png, made by `make png`), and the spectra of `make sine` |
