@@ -279,8 +279,8 @@ Review of the first cut
        charge from vxn alone: -12.1 to -24.1 mV over the four corners (run AI). A switched capacitor
        on vxp now takes a matching charge (76dad36; Design failures, "The fast mode's shift takes
        charge from vxn alone"): -6.7 to +3.9 mV over the corners, modes and input common modes (run
-       AI), met. Over 30 seeds at tt the offset row reads -53.0 mV against -70.0 mV (run AK), open
-       with K1's mismatch
+       AI), met. Over 30 seeds at tt the offset row read -53.0 mV against -70.0 mV (run AK), and
+       3.88 mV, met, once C1 and C2 were split into unit capacitors for the layout (run AP)
    * - C7
      - The integrator, cmfb and bias benches do not reach the loop's worst conditions
      - serious

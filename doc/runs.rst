@@ -9,6 +9,11 @@ otherwise. Runs AN and AO are on the extracted core; none is from the model.
 Runs of the charge balance and the drawn core
 ---------------------------------------------
 
+- **AP**: ``.ci/run`` on a clean clone of 51d6c10 on this machine's 8 cores, with HOME unset: 109.1
+  minutes and 730.0 CPU-minutes; ``SIGNOFF FAIL`` for the whole modulator on one item, the pending
+  row of the offset row, which met its limit (3.88 mV, 3 sigma of 30 seeds), and ``SIGNOFF OPEN`` for
+  the drawn core. For its last 10 minutes a fault check of another clone (``signoff run --only
+  faults``) shared the machine. Its figures are in the README.
 - **AI**: int_offset's nominal deck (``signoff sim ... int_offset --samples 0``) at the four corners,
   on the netlists of b3da466 (the circuits of run K, unchanged in 1f3be32) and of 76dad36 (the charge balance on vxp), four
   runs at once beside other runs. Worst figure over the two modes and three input common modes:

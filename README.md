@@ -79,41 +79,50 @@ modulator's configuration still simulates the schematic of cbsc_core until the l
 
 ## Results
 
-Every figure is from the transistor schematic, none from an extracted layout or the model. The runs
-are listed below the table, and doc/runs.rst keeps every earlier run with its figures.
+Every figure in these tables is from the transistor schematic, none from an extracted layout or the
+model (the Layout section gives the extracted core's). The runs are listed below the tables, and
+doc/runs.rst keeps every earlier run with its figures. The integrator bench holds int1's state across
+its sweep as the loop does, so each step is the difference of two end states, and inl_pct is the
+largest deviation once gain, offset and the step's share of the state before it (pole_error_pct) are
+fitted; the plain straight-line fit is printed beside it as inl_raw_pct.
 
 | Figure | Row | Limit | tt, 8 MHz | tt, 2 MHz | Worst corner | Status | Run |
 |---|---|---|---|---|---|---|---|
-| Transfer margin (margin_ns) | transfer_margin_8m, _2m | >= 10 ns (8 MHz), >= 40 ns (2 MHz) | 31.2 ns | 153.9 ns | 19.95 ns at ss_hot, 8 MHz; 128.7 ns at ss_hot, 2 MHz | met | K |
-| Transfer nonlinearity (inl_pct, input-referred) | transfer_inl | <= 0.1% | 0.085% | 0.086% | 0.0986% at ss_cold, 8 MHz | met | K |
-| K1 edge to current off and S open (stop_ns) | transfer_stop | <= 3 ns | 0.54 ns | 0.56 ns | 0.76 ns at ss_hot, 2 MHz | met | K |
-| DAC middle-level error (dac_mid_mv, input-referred) | dac_mid (project) | <= 0.5 mV | 0.72 mV | 0.38 mV | 25.0 mV at ss_cold, 8 MHz; met only at tt and ff_cold, 2 MHz | missed | K |
-| Offset, systematic plus 3 sigma over 30 seeds at tt (offset_mv) | offset | within +-25 mV | mean -19.8 mV, sigma 12.2 mV | mean -8.7 mV, sigma 13.5 mV | -70.0 mV (3 sigma of each seed's worst figure over the two modes and three input common modes) | missed | K |
-| CMFB settling from 0.2 V (settle_cycles) | cmfb_settle | <= 16 clocks | 10 | | 11 at ss_hot and ff_cold | met | K |
-| Output common mode (cm_error_mv) | cm_error (stretch) | <= 30 mV | 14.9 mV | | 30.4 mV at ss_cold | missed (stretch) | K |
-| Bias start-up (start_us) | bias_startup | <= 5 us | 0.037 us | | 0.233 us at ss_cold | met | K |
-| Switch on-resistance, 0.5 to 1.3 V (ron_max_kohm) | tgate_ron | <= 6 kohm | 2.38 kohm | | 5.78 kohm at ss_cold | met | K |
-| Switch leakage, 1 pF over 250 ns (leak_mv) | tgate_leak | <= 0.1 mV | 0.0002 mV | | 0.0004 mV at ss_hot | met | K |
-| DC error, 128 clocks at -0.5, 0, +0.5 FS (error_pct) | dc_error, dc_error_tt | <= 2% FS | 0.39% | 0.39% | 0.39% (one code in 128) at tt, ss_cold and ff_cold | met | K |
-| Power from VDD, VREFP, VREFN and VCM (power_mw) | power_8m, power_2m | <= 1.5 mW (8 MHz), <= 1.0 mW (2 MHz) | 0.89 mW | 0.32 mW | | met | K |
+| Transfer margin (margin_ns) | transfer_margin_8m, _2m | >= 10 ns (8 MHz), >= 40 ns (2 MHz) | 24.8 ns | 136.0 ns | 10.37 ns at ss_hot, 8 MHz; 108.5 ns at ss_cold, 2 MHz | met | AP |
+| Transfer nonlinearity (inl_pct, input-referred) | transfer_inl | <= 0.1% | 0.160% | 0.055% | 0.286% at ss_cold, 8 MHz; at most 0.066% at 2 MHz | missed | AP |
+| K1 edge to current off and S open (stop_ns) | transfer_stop | <= 3 ns | 0.54 ns | 0.57 ns | 0.76 ns at ss_hot, 2 MHz | met | AP |
+| DAC middle-level error (dac_mid_mv, input-referred) | dac_mid (project) | <= 0.5 mV | 3.56 mV | 2.35 mV | 26.8 mV at ss_cold, 8 MHz; met only at ss_hot, 2 MHz (0.43 mV) | missed | AP |
+| Offset, systematic plus 3 sigma over 30 seeds at tt (offset_mv) | offset | within +-25 mV | | | 1.14 to 3.88 mV (mean minus and plus 3 sigma of each seed's worst figure over the two modes and three input common modes) | met | AP |
+| CMFB settling after its control voltage is pushed 0.2 V (settle_cycles) | cmfb_settle | <= 16 clocks | 5 | | 5 at ss_hot and ff_cold | met | AP |
+| Output common mode at S, 0 and +-0.8 V of input (cm_error_mv) | cm_error (stretch) | <= 30 mV | 23.1 mV | | 35.2 mV at ss_cold | missed (stretch) | AP |
+| Bias start-up into a 10 to 30 uA window, 1 and 100 us supply ramps (start_us) | bias_startup | <= 5 us | 0.037 us | | 1.67 us at ss_cold | met | AP |
+| Switch on-resistance, 0.5 to 1.3 V (ron_max_kohm) | tgate_ron | <= 6 kohm | 2.38 kohm | | 5.78 kohm at ss_cold | met | AP |
+| Switch leakage, 1 pF over 250 ns (leak_mv) | tgate_leak | <= 0.1 mV | 0.0002 mV | | 0.0004 mV at ss_hot | met | AP |
+| DC error, 128 clocks at -0.5, 0, +0.5 FS (error_pct) | dc_error, dc_error_tt | <= 2% FS | 0.39% | 0.39% | 0.78% (two codes in 128) at ss_hot and ss_cold, 8 MHz | met | AP |
+| Power from VDD, VREFP, VREFN and VCM (power_mw) | power_8m, power_2m | <= 1.5 mW (8 MHz), <= 1.0 mW (2 MHz) | 0.91 mW | 0.32 mW | | met | AP |
 | Model, noise, SNDR, dsm_ctrl and its flow | model_match, noise_*, sndr_*, logic_*, flow_* | | | | | not built | |
 
 Figures beside the rows, from the same runs:
 
 | Figure | tt, 8 MHz | tt, 2 MHz | Worst corner | Run |
 |---|---|---|---|---|
-| Enable to the crossing of the shortest ramp (cross_ns) | 12.8 ns | 55.3 ns | 8.50 ns at ss_cold, 8 MHz | K |
-| Virtual-ground move in the first ns after the enable (vx_jump_mv) | 73.6 mV | 71.8 mV | 104.9 mV at ss_cold, 8 MHz | K |
-| Output common mode at the transfer's end (cm_end_mv) | 2.8 mV | 6.2 mV | 9.8 mV at ff_cold, 2 MHz | K |
-| K1 rise, 10 to 90% (k1_rise_ns), aim 0.3 ns | 0.120 ns | 0.228 ns | 0.321 ns at ss_cold, 2 MHz | K |
-| Bitstream offset at zero input (mod_dc offset_mv) | -12.5 mV | 0 mV | -18.75 mV at ss_hot and ss_cold, 8 MHz | K |
-| Largest one-step error against the loop equations, int1 / int2 (make loop, u = 0 and 0.4 V), aims 3 / 5 mV | 9.9 / 18.2 mV | 7.9 / 3.1 mV | 10.5 / 38.1 mV at the corner crossings, 8 MHz (run AB) | AF |
+| Enable to the crossing of the shortest ramp (cross_ns) | 14.4 ns | 49.5 ns | 9.27 ns at ff_cold, 8 MHz | AP |
+| Virtual-ground move in the first ns after the enable (vx_jump_mv) | 79.8 mV | 87.5 mV | 101.8 mV at ss_cold, 2 MHz | AP |
+| Output common mode at the transfer's end (cm_end_mv) | 10.7 mV | 4.0 mV | 18.4 mV at ss_cold, 8 MHz | AP |
+| K1 rise, 10 to 90% (k1_rise_ns), aim 0.3 ns | 0.176 ns | 0.260 ns | 0.354 ns at ss_cold, 2 MHz | AP |
+| Bitstream offset at zero input (mod_dc offset_mv) | 6.25 mV | 6.25 mV | 6.25 mV (one code in 128) at every corner but ss_cold, 2 MHz (0 mV) | AP |
+| Largest one-step error against the loop equations, int1 / int2 (make loop, u = 0 and 0.4 V), aims 3 / 5 mV | 6.7 / 2.1 mV | 12.9 / 10.9 mV, int2's in the first 15 clocks after reset | | AJ |
 | mod_dc at tt, 8 MHz over 5 mismatch seeds (make mismatch): error_pct, bitstream offset, power_mw | 0.39 to 0.78%, -6.25 to -50.0 mV, 0.81 to 0.94 mW | | | AE |
 | Newton iterations a clock of the whole modulator (make cost) | 3,700 | 3,839 | 4,217 at ff_cold, 8 MHz | U |
 | Sine at -5 dBFS, 1024 clocks: fitted amplitude, SNDR of that record | -4.98 dBFS, 68.9 dB | -4.96 dBFS, 76.7 dB | | N, older netlists |
 
 Runs:
 
+- **AP**: `.ci/run` on a clean clone of 51d6c10 (the charge balance on vxp, the loop-state benches,
+  C1 and C2 as unit capacitors and the drawn core), on this machine's 8 cores with HOME unset. It ended
+  `SIGNOFF FAIL` on one item only, because the pending list still held the offset row, which it met.
+  The row was then taken off the list; nothing else changed.
+- **AJ**: `make loop`'s simulation on the netlists of 76dad36, with the charge balance.
 - **K**: `.ci/run` on a clean clone of c8b38a6 on this machine's 8 cores, with HOME unset and
   nothing else running, which ends in `signoff run signoff/dsm.toml`. Every row ran at its own
   corners (tt, ss_hot, ss_cold and ff_cold, in both modes where the row has them), the offset row
@@ -141,6 +150,15 @@ with the figures above, and the rows of the model, dsm_ctrl and its flow have no
 The planted fault (tests/faults/vls_mode_swapped.patch, the level-shifter's mode inputs swapped) was
 caught: with it, transfer_margin_8m read -0.17 ns at tt with 1 of 42 transfers crossing, and
 -0.15 to -0.22 ns at the other corners, against 19.95 ns or more without it.
+
+Run AP, on 51d6c10, took 109.1 minutes of wall time and 730.0 CPU-minutes (43,688 s user, 114 s
+system), with the drawn core's configuration beside the whole one and, for its last 10 minutes, a
+fault check of another clone on the same machine. The eight mod_dc runs started 22 to 31 minutes into
+the run. The offset row is met for the first time, at 3.88 mV: with C1 and C2 split into 20 unit
+capacitors for the layout, each seed's figure fell from about 12 mV (run AK, single capacitors, with
+the charge balance) to about 2 mV, so the shift network's capacitor mismatch, not K1's, set the
+per-clock offset. That has not been examined beyond these two runs. transfer_inl misses at 8 MHz on
+the loop-state bench, and the planted level-shifter fault was caught.
 
 At the corner crossings (run AB) every row met at the four corners holds except transfer_inl, which
 reads 0.118% at 8 MHz and 0.107% at 2 MHz at ss, 1.7 V, -40 C with low passives, and 0.102% at ff,
