@@ -162,6 +162,13 @@ def state_fit(by_clock):
     return deviation, float(coefficients[0]), float(coefficients[1]), float(coefficients[-1])
 
 
+def dac_middle(by_clock, pole):
+    """Mean over group B's inputs of the middle level's step against the mean of the outer levels' steps,
+    each step less pole times the state before it."""
+    levels = {v: [by_clock[k]["step"] - pole * by_clock[k - 1]["state"] for k in FIVE[v]] for v in (-1, 0, 1)}
+    return np.mean([(plus + minus) / 2 - zero for plus, minus, zero in zip(levels[1], levels[-1], levels[0])])
+
+
 def figures(time, waves, vdd, period):
     by_clock = {clock_index(item, period): item for item in transfers(time, waves, vdd)}
     wanted = sorted(SCHEDULE)
@@ -186,10 +193,8 @@ def figures(time, waves, vdd, period):
     inl = deviation / GAIN / FULL_SCALE * 100
 
     # each step of group B less its share of the state before it, as found in group A
-    levels = {v: [by_clock[k]["step"] - pole * by_clock[k - 1]["state"] for k in FIVE[v]] for v in (-1, 0, 1)}
-    middle = np.mean([(plus + minus) / 2 - zero for plus, minus, zero in zip(levels[1], levels[-1], levels[0])])
-    levels_raw = {v: [by_clock[k]["step"] for k in FIVE[v]] for v in (-1, 0, 1)}
-    middle_raw = np.mean([(plus + minus) / 2 - zero for plus, minus, zero in zip(levels_raw[1], levels_raw[-1], levels_raw[0])])
+    middle = dac_middle(by_clock, pole)
+    middle_raw = dac_middle(by_clock, 0.0)
 
     crossing_cm = [np.mean([by_clock[k]["cross_cm"] for k in clocks if by_clock[k]["cross_cm"] is not None] or [np.nan])
                    for clocks in NINE]
