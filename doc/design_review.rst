@@ -427,3 +427,23 @@ Review of the corner work
        8 MHz from 0.085% to 0.27 to 1.86% because one step spans K1's slow decision (Design failures,
        "A long step spans K1's decision at looser tolerances"), so they are not used. Run AG took
        91.3 minutes and 639.3 CPU-minutes (open)
+
+Findings after the drawn core
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result so far
+   * - E1
+     - Whole modulator with the drawn core at ss_hot, 2 MHz and +0.8 FS, RST_N released 1.6 clocks
+       after start: with the CMFB still settling, int2's transfer ends 1.0 ns before its phase ends,
+       against 40 ns
+     - serious
+     - RST_N must stay low for at least 16 clocks after power-up (README, Ports)
+     - not covered by a bench; mod_dc reads only the bitstream and power

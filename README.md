@@ -40,7 +40,7 @@ empties through two series nfets, so the transfer ends once, at k1's edge.
 | inp, inn | in | +-0.8 V differential around vcm | Differential input |
 | clk | in | 8 or 2 MHz, 50% | Sampling clock |
 | spd | in | logic | 1 selects the 8 MHz mode, 0 the 2 MHz mode |
-| rst_n | in | logic | Clears the integrators and latches while low |
+| rst_n | in | logic | Clears the integrators and latches while low. After power-up it must stay low for at least 16 clocks of CLK, so that the CMFB settles before the loop starts. With a shorter reset the 2 MHz transfer margin misses its limit in the first clocks after release. |
 | qh, ql | out | logic | Thermometer code of v (11 = +1, 01 = 0, 00 = -1) from the quantizer's latches |
 
 dsm_ctrl, with its output register, SPD synchroniser and VALID, is not built yet.
