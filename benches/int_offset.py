@@ -12,13 +12,13 @@ MODES = {"8m": 125e-9, "2m": 500e-9}
 CLOCKS = 12
 
 
-def grouped_steps(found, mode, period):
+def grouped_states(found, mode, period):
     """End states of one mode's transfers by common-mode group: (mode, group) -> end states in order."""
     groups = {}
     for item in found:
         clock = int(item["start"] // period)
         if clock < CLOCKS:
-            groups.setdefault((mode, clock // 4), []).append(item["step"])
+            groups.setdefault((mode, clock // 4), []).append(item["state"])
     return groups
 
 
@@ -40,7 +40,7 @@ def main():
     groups = {}
     for mode, period in MODES.items():
         time, waves = read_record(folder / f"int_offset_{mode}.txt", COLUMNS)
-        groups.update(grouped_steps(transfers(time, waves, vdd), mode, period))
+        groups.update(grouped_states(transfers(time, waves, vdd), mode, period))
     found = offsets(groups)
     names = {0: "vcm", 1: "vcm_plus", 2: "vcm_minus"}
     for (mode, group), value in found.items():

@@ -467,6 +467,25 @@ def test_offset_keeps_the_sign_of_the_worst_in_both_orders():
     assert max(found.values(), key=abs) == pytest.approx(0.012)
 
 
+def test_offset_is_the_step_of_a_group_in_both_modes():
+    # transfers as integrator.transfers gives them: 'state' is the end state and 'step' its difference
+    # from the transfer before, so a constant step per clock is a known offset and its second
+    # difference is zero
+    groups = {}
+    for mode, period in int_offset.MODES.items():
+        found = []
+        previous = 0.0
+        for clock in range(int_offset.CLOCKS):
+            offset = 0.008 - 0.002 * (clock // 4) if mode == "8m" else -0.012 + 0.003 * (clock // 4)
+            state = 0.0 if clock % 4 == 0 else previous + integrator.GAIN * offset
+            found.append({"start": (clock + 0.6) * period, "state": state, "step": state - previous})
+            previous = state
+        groups.update(int_offset.grouped_states(found, mode, period))
+    found = int_offset.offsets(groups)
+    assert found == pytest.approx({("8m", 0): 0.008, ("8m", 1): 0.006, ("8m", 2): 0.004,
+                                   ("2m", 0): -0.012, ("2m", 1): -0.009, ("2m", 2): -0.006})
+
+
 def test_offset_needs_every_group():
     groups = offset_groups({("8m", 0): 0.001, ("8m", 1): 0.002})
     with pytest.raises(ValueError):
