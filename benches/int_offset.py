@@ -9,6 +9,7 @@ import numpy as np
 from integrator import COLUMNS, GAIN, read_record, transfers
 
 MODES = {"8m": 125e-9, "2m": 500e-9}
+WARM = 16
 CLOCKS = 12
 
 
@@ -16,8 +17,8 @@ def grouped_states(found, mode, period):
     """End states of one mode's transfers by common-mode group: (mode, group) -> end states in order."""
     groups = {}
     for item in found:
-        clock = int(item["start"] // period)
-        if clock < CLOCKS:
+        clock = int(item["start"] // period) - WARM
+        if 0 <= clock < CLOCKS:
             groups.setdefault((mode, clock // 4), []).append(item["state"])
     return groups
 

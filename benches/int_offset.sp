@@ -15,12 +15,15 @@ rrn vrns vrefn 100
 vclk clk 0 pulse(0 {vdd} 0 1n 1n {period/2-1n} {period})
 vspd spd 0 {mode*vdd}
 
+* reset held for the 16 clocks that the IP asks after power-up, so that the CMFB settles first, then
 * groups of four clocks: int1 cleared in the first p1, then three transfers
 * input common mode vcm, vcm + 20 mV, vcm - 20 mV, stepped a quarter period before each group
-vrst rst_n 0 pwl(0 0 {period/2 - 10n} 0 {period/2 - 9n} {vdd} {4*period} {vdd} {4*period + 1n} 0
-+ {4.5*period - 10n} 0 {4.5*period - 9n} {vdd} {8*period} {vdd} {8*period + 1n} 0
-+ {8.5*period - 10n} 0 {8.5*period - 9n} {vdd})
-vcmo cmo 0 pwl(0 0 {3.75*period} 0 {3.75*period + 1n} 0.02 {7.75*period} 0.02 {7.75*period + 1n} -0.02)
+.param warm=16
+.param t0={warm*period}
+vrst rst_n 0 pwl(0 0 {t0 + period/2 - 10n} 0 {t0 + period/2 - 9n} {vdd} {t0 + 4*period} {vdd} {t0 + 4*period + 1n} 0
++ {t0 + 4.5*period - 10n} 0 {t0 + 4.5*period - 9n} {vdd} {t0 + 8*period} {vdd} {t0 + 8*period + 1n} 0
++ {t0 + 8.5*period - 10n} 0 {t0 + 8.5*period - 9n} {vdd})
+vcmo cmo 0 pwl(0 0 {t0 + 3.75*period} 0 {t0 + 3.75*period + 1n} 0.02 {t0 + 7.75*period} 0.02 {t0 + 7.75*period + 1n} -0.02)
 bip ips 0 v = {vcm} + v(cmo)
 bin ins 0 v = {vcm} + v(cmo)
 rip ips inp 100
@@ -64,12 +67,12 @@ else
   set limit8 = 125n
   set limit2 = 500n
 end
-tran 0.1n 1.53u 0 $limit8
+tran 0.1n 3.53u 0 $limit8
 rusage all
 wrdata int_offset_8m.txt v(clk) v(p2) v(xi1.vop) v(xi1.von) v(xi1.vxp) v(xi1.vxn) v(xi1.k1) v(xi1.ce) v(xi1.se) v(inp) v(inn)
 alterparam mode=0
 reset
-tran 0.1n 6.05u 0 $limit2
+tran 0.1n 14.05u 0 $limit2
 rusage all
 wrdata int_offset_2m.txt v(clk) v(p2) v(xi1.vop) v(xi1.von) v(xi1.vxp) v(xi1.vxn) v(xi1.k1) v(xi1.ce) v(xi1.se) v(inp) v(inn)
 .endc

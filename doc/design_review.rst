@@ -401,16 +401,11 @@ Review of the corner work
      - K1's small decision-stage pfets behind a preamplifier gain near 1 gave an offset sigma of
        12.5 to 14.5 mV
      - serious
-     - three sizings tried and not kept: a 28 um2 input pair on three times the current with long
-       diode loads (gain near 4.6) and decision-stage pfets at L 0.5, the same with L 0.7, and a
-       20 um2 pair with the decision stage and buffer at their earlier sizes. Each larger K1 is slower,
-       and its delay times the crossing slope broke transfer_inl at ss_cold, so K1 keeps its earlier
-       sizing (Design failures, "Wide loads gave K1 no preamplifier gain")
-     - int_offset over 30 seeds at tt: -45.5 mV with sigma 6.3 to 7.3 mV for the first sizing (run Y)
-       and -53.2 mV with 7.3 to 8.5 mV for the third (run V), against -79.5 mV in run J; with the
-       first sizing, mismatch on zcd alone gave every figure within 1.5 mV of mismatch everywhere
-       over 6 seeds (run Y), so nearly all the sigma is K1's. With K1's earlier sizing, run K reads
-       -70.0 mV, sigma 12.2 to 14.0 mV (open)
+     - 50 um2 input pair, standard-threshold loads at L 1 for a gain near 3, decision-stage pfets at
+       L 0.5, K1's nodes wired locally, charge balance recentred (Design failures, "K1's offset came
+       from its loads")
+     - int_offset over 30 seeds at tt, from a settled reset (run BB): 16.8 mV on the schematic and
+       19.1 mV on the extracted core (met)
    * - D5
      - The whole modulator takes about 3,500 Newton iterations a clock, and CI 94 minutes
      - serious

@@ -459,3 +459,59 @@ deck gave 0.0017 us under signoff sim and 0.037 us run directly, whose timepoint
 now interpolates the crossing. It also holds the current to a 10 to 30 uA window (20.3 uA designed,
 14.1 to 20.2 uA over the corners), because the old figure compared the current only with its own
 final value, which a reference settled far from its design current also meets (review finding C7).
+
+The offset figure read a second difference
+------------------------------------------
+
+When the integrator bench began to hold int1's state across its sweep (bba2a03), the step of each
+transfer in its post script became the difference of two end states, and int_offset's post script,
+which took the difference of that step again, then read the second difference of the end states. A
+constant step, which is exactly the offset, cancelled out: the 30 seeds of run AP spread by about
+0.46 mV and gave 3.88 mV, while K1's virtual ground at its own decision differed by over 30 mV from
+seed to seed in the same records. The post script now groups the end states, and a unit test feeds
+it transfers with a known constant step in both modes. On the circuits of run AP the row then reads
+-52.3 mV over 30 seeds, each figure with a sigma of 12.4 to 14.0 mV (run AQ), and with the kit's
+mismatch switch off in zcd alone every figure stays within 1.4 mV of the nominal one over 12 seeds
+(run AR), so K1 sets the spread.
+
+K1's offset came from its loads
+-------------------------------
+
+Each device's threshold shifted by 10 mV in a stand-alone K1, set against the kit's mismatch slopes,
+apportioned K1's 9.3 mV of sigma (run AS): the input pair (pfet_01v8_lvt, 8.4 um2 a device, whose
+slope is twice the standard pfet's) 4.7 mV, the preamplifier's diode loads 5.6 mV and the nfets that
+mirror them into the decision stage 4.2 mV, because the loads' transconductance equalled the pair's,
+and the decision stage's pfets 3.6 mV. The input pair is now 50 um2 a device (W 72, L 0.7), the loads
+and their mirrors are standard-threshold nfets at L 1, whose slope is 0.6 times the low-threshold
+one's, for a preamplifier gain near 3, and the decision stage's pfets are at L 0.5. The tail carries
+four times ik, and int1's K1 keeps half its bias in the slow mode rather than a quarter. The stand-
+alone sigma is 3.5 mV at 8 MHz and 4.0 mV at 2 MHz.
+
+A wide input pair of W 144, L 0.35 went into triode when the preset steered it fully, and loaded the
+virtual ground with up to 290 fF at ss_hot, against 5 fF for the first K1. The slower ramp cut
+margin_ns at ss_hot, 8 MHz from 10.4 to 6.6 ns, and to 7.7 ns with the long pair (run AT). Mth's
+bias now rises from 2 to 2.5 uA, which gives 13.4 ns there (run AU). With both changes transfer_inl
+at 8 MHz moves from 0.160% to 0.257% at tt and from 0.286% to 0.195% at ss_cold.
+
+int_offset started at power-up
+------------------------------
+
+int_offset released RST_N half a clock after the start, so its first group of clocks ran while the
+CMFB was still settling. In one extracted seed the first transfer never met K1's decision and the
+group read 24 mV at 8 MHz against -0.5 and 8.1 mV for the other two groups (run AZ), and on the
+schematic the three groups had seemed to spread by about 5 mV over the input common modes. The bench
+now holds RST_N low for the 16 clocks that the ports table asks, and the three groups of each mode
+then lie within 1.0 mV of each other at 2 MHz and 2.9 mV at 8 MHz (run BB). The charge-balance
+capacitors had been sized against the unsettled figures, so CDA is now the smallest plate and CDB
+26 fF, which centres the figures between the schematic and the extracted core, where K1's remaining
+wiring (about 20 fF on each latch node and 37 fF on each preamplifier output) adds 3 to 6 mV.
+
+K1's nodes on the channel
+-------------------------
+
+With K1's internal nodes on channel tracks, the first layout of the new K1 loaded its latch nodes with
+27 to 31 fF, its preamplifier outputs with 55 fF and its output stage with 6 to 10 fF a node. On a
+stand-alone K1 that wiring added about 1 ns to its decision (0.33 ns from the latch nodes, 0.34 ns
+from buf), and on the extracted core int_offset read 2 to 9 mV above the schematic (run AY). K1's
+nodes now run on local metal3 rows over its own devices, with its output stage in the order of its
+nets, which takes the latch nodes to 20 fF and the preamplifier outputs to 37 fF (run AZ).

@@ -4,7 +4,48 @@ Run history
 Every run behind a figure of the README, and the runs before it that the design failures and the
 review table cite, kept with the figures that each gave. A run is named by a letter (or two) and
 by the commit whose netlists it used. Figures are from the transistor schematic unless said
-otherwise. Runs AN and AO are on the extracted core; none is from the model.
+otherwise. Runs AN, AO, AY, AZ and the extracted halves of BA and BB are on the extracted core; none is from
+the model.
+
+Runs of the offset repair
+-------------------------
+
+- **AQ**: int_offset over 30 seeds at tt (``signoff sim``) on the netlists of ae268e5 (the circuits
+  of run AP) with the post script that groups end states: -52.3 mV, each figure's sigma 12.4 to
+  14.0 mV.
+- **AR**: the same deck for seeds 1 to 12 with the kit's mismatch switch off inside zcd alone (scratch
+  copies of run AQ's folders): every figure within 1.4 mV of the nominal deck's.
+- **AS**: a stand-alone K1 deck kept outside the project (zcd with the bias block, a DC sweep for the
+  trip point over 30 seeds, a 10 mV threshold shift on each device in turn, a ramp of 2, 8 and
+  30 mV/ns through zero for the delay, and an AC probe for the input capacitance), at tt, ss_cold
+  and ss_hot in both modes, over about 50 sizings. With K1's earlier sizing: sigma 9.3 mV, delay
+  1.27 ns at 8 mV/ns and tt, 8 MHz. With the sizing kept: 3.5 mV (8 MHz) and 4.0 mV (2 MHz), 1.52 ns.
+- **AT**: the integrator bench at ss_hot, 8 MHz on scratch copies of the netlists with zcd replaced by
+  candidate sizings: margin_ns 10.42 ns with K1's earlier sizing, 6.58 ns with a W 144, L 0.35 input
+  pair, 7.71 ns with the W 72, L 0.7 pair, and 16.9 ns with that pair and Mth at 3 uA. int_offset's
+  nominal deck and 30 seeds on the same kind of copies chose the sizing and the charge balance.
+- **AU**: the integrator bench at the four corners in both modes on the netlists of this repair (the
+  K1 kept, Mth at 2.5 uA, int1's K1 at half bias in the slow mode, the charge balance at 11.5 and
+  22 fF): margin_ns 26.5 ns at tt and 13.4 ns at ss_hot, 8 MHz, at least 120.6 ns at 2 MHz;
+  inl_pct 0.257% at tt, 8 MHz, at most 0.083% at 2 MHz; stop_ns at most 0.75 ns; k1_rise_ns at most
+  0.275 ns; dac_mid_mv 28.5 mV at ss_cold, 8 MHz.
+- **AV**: int_offset over 30 seeds at tt on the same netlists, with the bench's reset of half a
+  clock: -23.8 mV.
+- **AW**: the cmfb, bias and tgate benches at the four corners on the same netlists: cmfb_settle at
+  most 5 clocks, cm_error 29.8 mV at ss_cold, bias start 1.33 us at ss_cold, every row met.
+- **AX**: mod_dc at tt in both modes cut to 24 clocks a level (``--at level=24``), for the power alone,
+  read from the record: 1.29 mW at 8 MHz and 0.59 mW at 2 MHz.
+- **AY**: int_offset over 30 seeds at tt on the extracted core (``signoff sim
+  signoff/cbsc_core.toml``) with the first layout of the new K1 and the shielded virtual-ground
+  tracks, with the bench's reset of half a clock: 36.3 mV.
+- **AZ**: the same on the second layout, with K1's nodes on local rows: 30.8 mV, one seed's first
+  group read 24 mV at 8 MHz from the start-up.
+- **BA**: int_offset over 30 seeds at tt with RST_N held for 16 clocks, on the schematic and on the
+  extracted core of run AZ: 20.8 mV and 25.6 mV, the extracted figures 3.5 to 6 mV above the
+  schematic's.
+- **BB**: the same with the charge balance recentred (CDA the smallest plate, CDB 26 fF): 16.8 mV on
+  the schematic and 19.1 mV on the extracted core, with the nominal deck's figures on the schematic
+  between -0.93 and +1.94 mV.
 
 Runs of the charge balance and the drawn core
 ---------------------------------------------

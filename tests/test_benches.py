@@ -470,15 +470,19 @@ def test_offset_keeps_the_sign_of_the_worst_in_both_orders():
 def test_offset_is_the_step_of_a_group_in_both_modes():
     # transfers as integrator.transfers gives them: 'state' is the end state and 'step' its difference
     # from the transfer before, so a constant step per clock is a known offset and its second
-    # difference is zero
+    # difference is zero. The transfers in reset carry large steps that must be left out
     groups = {}
     for mode, period in int_offset.MODES.items():
         found = []
         previous = 0.0
-        for clock in range(int_offset.CLOCKS):
+        for clock in range(-int_offset.WARM, int_offset.CLOCKS):
             offset = 0.008 - 0.002 * (clock // 4) if mode == "8m" else -0.012 + 0.003 * (clock // 4)
-            state = 0.0 if clock % 4 == 0 else previous + integrator.GAIN * offset
-            found.append({"start": (clock + 0.6) * period, "state": state, "step": state - previous})
+            if clock < 0:
+                state = 0.1 * (clock % 3)
+            else:
+                state = 0.0 if clock % 4 == 0 else previous + integrator.GAIN * offset
+            start = (clock + int_offset.WARM + 0.6) * period
+            found.append({"start": start, "state": state, "step": state - previous})
             previous = state
         groups.update(int_offset.grouped_states(found, mode, period))
     found = int_offset.offsets(groups)

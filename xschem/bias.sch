@@ -61,18 +61,18 @@ C {lab_pin.sym} 920 230 0 1 {name=l30 lab=vss}
 C {lab_pin.sym} 920 200 0 1 {name=l31 lab=vss}
 T {small, pulls pbias down until the core runs} 940 210 0 0 0.2 0.2 {}
 T {outputs} 60 520 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 600 0 0 {name=M8 L=2 W=12 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 600 0 0 {name=M8 L=2 W=12 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 570 0 1 {name=l32 lab=ik1}
 C {lab_pin.sym} 80 600 0 0 {name=l33 lab=nbias}
 C {lab_pin.sym} 120 630 0 1 {name=l34 lab=vss}
 C {lab_pin.sym} 120 600 0 1 {name=l35 lab=vss}
-T {unit, 5u in both modes} 140 610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=M9 L=2 W=12.3 nf=1 mult=3 model=nfet_01v8 spiceprefix=X}
+T {two units, 10u in both modes, so that int1's K1 keeps half its bias at spd = 0} 140 610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=M9 L=2 W=12.3 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 570 0 1 {name=l36 lab=ik1}
 C {lab_pin.sym} 280 600 0 0 {name=l37 lab=fast_gate}
 C {lab_pin.sym} 320 630 0 1 {name=l38 lab=vss}
 C {lab_pin.sym} 320 600 0 1 {name=l39 lab=vss}
-T {three units on with spd, 2.5% wide for the low drain at 20u} 340 610 0 0 0.2 0.2 {}
+T {two units on with spd, 2.5% wide for the low drain at 20u} 340 610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 600 0 0 {name=M10 L=2 W=12 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 570 0 1 {name=l40 lab=ik2}
 C {lab_pin.sym} 480 600 0 0 {name=l41 lab=nbias}

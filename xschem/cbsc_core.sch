@@ -89,14 +89,14 @@ C {lab_pin.sym} 1320 30 0 1 {name=l42 lab=ibf}
 C {lab_pin.sym} 1320 0 0 1 {name=l43 lab=vdd}
 T {5 uA from the bias block, unit for vls and cmfb} 1340 -10 0 0 0.2 0.2 {}
 T {charge balance of the level-shifter on vxp} 1600 -100 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 0 0 0 {name=CDA model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 0 0 0 {name=CDA model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1600 -30 0 0 {name=l49 lab=td}
 C {lab_pin.sym} 1600 30 0 0 {name=l50 lab=vss}
-T {9.5 fF, about 12 fF with the switches' junctions: centres int_offset at spd = 0} 1620 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 0 0 0 {name=CDB model=cap_mim_m3_1 W=3.62 L=3.62 MF=1 spiceprefix=X}
+T {2.6 fF, the smallest plate: from a settled reset int_offset needs little balance at spd = 0} 1620 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 0 0 0 {name=CDB model=cap_mim_m3_1 W=3.46 L=3.46 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1900 -30 0 0 {name=l51 lab=tdb}
 C {lab_pin.sym} 1900 30 0 0 {name=l52 lab=vss}
-T {29 fF more at spd = 1, where cx joins c1 and the network takes four times the charge from vxn} 1920 -10 0 0 0.2 0.2 {}
+T {26 fF more at spd = 1, where cx joins c1 and the network takes four times the charge from vxn} 1920 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 200 0 0 {name=MD1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1720 170 0 1 {name=lMD1d lab=td}
 C {lab_pin.sym} 1680 200 0 0 {name=lMD1g lab=ps}

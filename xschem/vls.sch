@@ -20,18 +20,18 @@ C {iopin.sym} -400 240 0 0 {name=p13 lab=vss}
 C {ipin.sym} -400 260 0 0 {name=p14 lab=ge}
 C {ipin.sym} -400 280 0 0 {name=p15 lab=geb}
 T {threshold replica} 0 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -40 0 0 {name=MPTH L=2 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -40 0 0 {name=MPTH L=2 W=2.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -70 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 -40 0 0 {name=l2 lab=bp}
 C {lab_pin.sym} 20 -10 0 1 {name=l3 lab=vth}
 C {lab_pin.sym} 20 -40 0 1 {name=l4 lab=vdd}
-T {2 uA, 2/5 of the 5 uA diode} 40 -50 0 0 0.2 0.2 {}
+T {2.5 uA, half the 5 uA diode: the crossing current that ends the longest 8 MHz transfer in time at ss_hot with K1's wider input pair on the virtual ground} 40 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 80 0 0 {name=MTH L=1 W=50 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 50 0 1 {name=l5 lab=vth}
 C {lab_pin.sym} -20 80 0 0 {name=l6 lab=vth}
 C {lab_pin.sym} 20 110 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 20 80 0 1 {name=l8 lab=vss}
-T {2.5x mvcn1 at its length, weak inversion at 2 uA} 40 70 0 0 0.2 0.2 {}
+T {2.5x mvcn1 at its length, weak inversion at 2.5 uA} 40 70 0 0 0.2 0.2 {}
 T {shift capacitors, x = c1/c2} 400 -120 0 0 0.3 0.3 {}
 T {0.255 pF on vrefp, 9 units} 400 -300 0 0 0.2 0.2 {}
 T {0.312 pF on vrefn, x = 1.22 alone, 11 units} 400 -460 0 0 0.2 0.2 {}

@@ -22,77 +22,77 @@ C {lab_pin.sym} -20 0 0 0 {name=l3 lab=ik}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
 T {ik diode, 1 uA/sq keeps vgs low} -60 60 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 0 {name=M5 L=0.5 W=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 0 {name=M5 L=0.5 W=40 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=vdd}
 C {lab_pin.sym} 320 30 0 1 {name=l6 lab=tail}
 C {lab_pin.sym} 280 0 0 0 {name=l7 lab=ik}
 C {lab_pin.sym} 320 0 0 1 {name=l8 lab=vdd}
-T {tail, 2x ik} 240 60 0 0 0.2 0.2 {}
+T {tail, 4x ik} 240 60 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 250 0 0 {name=M1 L=0.35 W=24 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 250 0 0 {name=M1 L=0.7 W=72 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 220 0 1 {name=l9 lab=tail}
 C {lab_pin.sym} 320 280 0 1 {name=l10 lab=amp1}
 C {lab_pin.sym} 280 250 0 0 {name=l11 lab=inp}
 C {lab_pin.sym} 320 250 0 1 {name=l12 lab=tail}
-T {8.4 um2 and wide for gm, own well for headroom} 240 310 0 0 0.2 0.2 {}
+T {50 um2 for a 2 mV pair sigma, long rather than wide so that its overlap and Miller charge stay off the virtual ground, own well for headroom} 240 310 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 250 0 0 {name=M2 L=0.35 W=24 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 250 0 0 {name=M2 L=0.7 W=72 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 220 0 1 {name=l13 lab=tail}
 C {lab_pin.sym} 620 280 0 1 {name=l14 lab=amp2}
 C {lab_pin.sym} 580 250 0 0 {name=l15 lab=inn}
 C {lab_pin.sym} 620 250 0 1 {name=l16 lab=tail}
 T {matches M1} 540 310 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 500 0 0 {name=M3 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 500 0 0 {name=M3 L=1 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 470 0 1 {name=l17 lab=amp1}
 C {lab_pin.sym} 280 500 0 0 {name=l18 lab=amp1}
 C {lab_pin.sym} 320 530 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 320 500 0 1 {name=l20 lab=vss}
-T {diode load, lvt and wide for low flicker current} 240 560 0 0 0.2 0.2 {}
+T {long diode load for a preamplifier gain near 3, standard vt for its lower mismatch, wide enough that amp1 stays below the tail at full steering} 240 560 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 500 0 0 {name=M4 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 500 0 0 {name=M4 L=1 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 470 0 1 {name=l21 lab=amp2}
 C {lab_pin.sym} 580 500 0 0 {name=l22 lab=amp2}
 C {lab_pin.sym} 620 530 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 620 500 0 1 {name=l24 lab=vss}
 T {matches M3} 540 560 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 500 0 0 {name=M6 L=0.5 W=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 500 0 0 {name=M6 L=1 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 470 0 1 {name=l25 lab=latch1}
 C {lab_pin.sym} 880 500 0 0 {name=l26 lab=amp1}
 C {lab_pin.sym} 920 530 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 920 500 0 1 {name=l28 lab=vss}
 T {2x M3 into the latch} 840 560 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 500 0 0 {name=M7 L=0.5 W=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 500 0 0 {name=M7 L=1 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 470 0 1 {name=l29 lab=latch2}
 C {lab_pin.sym} 1180 500 0 0 {name=l30 lab=amp2}
 C {lab_pin.sym} 1220 530 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 1220 500 0 1 {name=l32 lab=vss}
 T {matches M6} 1140 560 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 0 {name=M8 L=0.35 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 0 {name=M8 L=0.5 W=3 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 920 30 0 1 {name=l34 lab=latch1}
 C {lab_pin.sym} 880 0 0 0 {name=l35 lab=latch1}
 C {lab_pin.sym} 920 0 0 1 {name=l36 lab=vdd}
-T {latch diode, small for low node cap} 840 60 0 0 0.2 0.2 {}
+T {latch diode, 1.5 um2: matching against node cap} 840 60 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=M9 L=0.35 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=M9 L=0.5 W=3 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} 1220 30 0 1 {name=l38 lab=latch2}
 C {lab_pin.sym} 1180 0 0 0 {name=l39 lab=latch2}
 C {lab_pin.sym} 1220 0 0 1 {name=l40 lab=vdd}
 T {matches M8} 1140 60 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 0 0 0 {name=M10 L=0.35 W=1.7 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 0 0 0 {name=M10 L=0.5 W=2.55 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 1 {name=l41 lab=vdd}
 C {lab_pin.sym} 1520 30 0 1 {name=l42 lab=latch1}
 C {lab_pin.sym} 1480 0 0 0 {name=l43 lab=latch2}
 C {lab_pin.sym} 1520 0 0 1 {name=l44 lab=vdd}
 T {0.85x the diode: the feedback multiplies the stage's gain about 6.7 times and leaves it one state for each input, with no hysteresis} 1440 60 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 0 0 0 {name=M11 L=0.35 W=1.7 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 0 0 0 {name=M11 L=0.5 W=2.55 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 1 {name=l45 lab=vdd}
 C {lab_pin.sym} 1820 30 0 1 {name=l46 lab=latch2}
 C {lab_pin.sym} 1780 0 0 0 {name=l47 lab=latch1}

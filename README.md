@@ -25,9 +25,11 @@ NTF = (1 - z^-1)^2. Full scale is 1.6 Vpp differential with VREFP = 1.3 V and VR
 In each transfer the preset drives the integrator's outputs to the references, and the charging
 current then ramps them until K1 sees the virtual ground cross zero. The level-shifter holds the
 charging devices' gates at the virtual ground plus a DC shift set by its capacitor ratio x, so the
-current is large far from the crossing and small near it. K1 (zcd) is a pfet preamplifier into a
-decision stage whose cross-coupled pfets are 0.85 times its diode loads, so the stage has high gain
-and one state for each input. xfer_ctl keeps the decision on a node that the preset charges and k1
+current is large far from the crossing and small near it. K1 (zcd) is a pfet preamplifier with a
+gain near 3 into a decision stage whose cross-coupled pfets are 0.85 times its diode loads, so the
+stage has high gain and one state for each input. Its input pair (50 um2 a device) and long
+standard-threshold loads hold its offset sigma near 3.5 mV, and in the slow mode int1's K1 keeps half
+its bias. xfer_ctl keeps the decision on a node that the preset charges and k1
 empties through two series nfets, so the transfer ends once, at k1's edge.
 
 ## Ports
@@ -65,17 +67,24 @@ source, switch or delay inside the IP.
 
 ![cbsc_core layout](doc/cbsc_core.png)
 
-cbsc_core is drawn in Magic by layout/cbsc_core.tcl from the kit's device generators: the nfets in one
-row, each block's pfets and capacitors above its own nfets, and between them a channel of metal3
-tracks, one a net, reached by metal2 stubs from below and metal4 stubs from above. Mth, Mvcn1 and
-Mvcn2 are W = 10 um, L = 1 um units in one common-centroid row with a dummy at each end, K1's input
-pair is common-centroid with dummies in its own n-well on the tail, the mirror pair is
-common-centroid, and C1 and C2 are 3.61 um units (11 and 9) interleaved on one shared bottom plate.
-The core is 19,669 um2. signoff/cbsc_core.toml is its configuration of kind analog: DRC in Magic and
-KLayout, LVS in Netgen and a capacitance-only extraction pass, and the planted layout fault (two gate
-wires of K1's input pair swapped) is caught by LVS. The channel's wiring slows K1 and the end of each
-transfer, so on the extracted core the 8 MHz transfer margin misses (run AO), and the whole
-modulator's configuration still simulates the schematic of cbsc_core until the layout's repair.
+cbsc_core is drawn in Magic by layout/cbsc_core.tcl from the kit's device generators. A row of nfets
+(Mth, Mvcn1 and Mvcn2 as W = 10 um, L = 1 um units in one common-centroid row with a dummy at each end,
+and the charging and common-mode nfets) lies below a top band of pfets, capacitors and the rest of
+the devices, and between them runs a channel of metal3 tracks, one a net, reached by metal2 stubs
+from below and metal4 stubs from above. All of K1 sits in the top band, with its internal nodes on
+local metal3 rows over its own devices, and so does every switch on a net that joins vxp or vxn while
+K1 decides. vxp and vxn, td and tdb, and t1 and t2 run as equal pairs of tracks between vss shields,
+and the clocks and phases share rows of their own between two more. K1's input pair (six W = 12 um,
+L = 0.7 um units a side, ABBA three times) has a dummy at each end in its own n-well on the tail, its
+loads with their latch feeds, its decision-stage pfets and the mirror pair are common-centroid
+groups, and C1 and C2 are 3.61 um units (11 and 9) interleaved on one shared bottom plate. The core
+is 28,586 um2 with 1,326 fF of wiring.
+
+signoff/cbsc_core.toml is its configuration of kind analog: DRC in Magic and KLayout, LVS in Netgen
+and a capacitance-only extraction pass, the integrator bench at tt, ss_cold and ff_cold and the
+offset row over 30 seeds on the extracted core, and the planted layout fault (two gate wires of K1's
+input pair swapped), which LVS catches. The whole modulator's configuration still simulates the
+schematic of cbsc_core.
 
 ## Results
 
