@@ -20,8 +20,10 @@ vspd spd 0 {mode*vdd}
 * input common mode vcm, vcm + 20 mV, vcm - 20 mV, stepped a quarter period before each group
 .param warm=16
 .param t0={warm*period}
-vrst rst_n 0 pwl(0 0 {t0 + period/2 - 10n} 0 {t0 + period/2 - 9n} {vdd} {t0 + 4*period} {vdd} {t0 + 4*period + 1n} 0
-+ {t0 + 4.5*period - 10n} 0 {t0 + 4.5*period - 9n} {vdd} {t0 + 8*period} {vdd} {t0 + 8*period + 1n} 0
+* the clears begin 2 ns after the CLK edge rather than on it, because a reset corner on a clock edge
+* stopped the 0.05 ns reference at 10 us on a step below the time's own resolution
+vrst rst_n 0 pwl(0 0 {t0 + period/2 - 10n} 0 {t0 + period/2 - 9n} {vdd} {t0 + 4*period + 2n} {vdd} {t0 + 4*period + 3n} 0
++ {t0 + 4.5*period - 10n} 0 {t0 + 4.5*period - 9n} {vdd} {t0 + 8*period + 2n} {vdd} {t0 + 8*period + 3n} 0
 + {t0 + 8.5*period - 10n} 0 {t0 + 8.5*period - 9n} {vdd})
 vcmo cmo 0 pwl(0 0 {t0 + 3.75*period} 0 {t0 + 3.75*period + 1n} 0.02 {t0 + 7.75*period} 0.02 {t0 + 7.75*period + 1n} -0.02)
 bip ips 0 v = {vcm} + v(cmo)

@@ -75,16 +75,18 @@ def transfers(time, waves, vdd):
         if not len(later):
             break
         end = later[0]
-        k1 = k1_rises[(k1_rises > start) & (k1_rises < end)]
-        ce = ce_falls[(ce_falls > start) & (ce_falls < end + 5e-9)]
-        se = se_falls[(se_falls > start) & (se_falls < end + 5e-9)]
-        # the edge's 10% point is the last one before its first 90% point, so a kick of k1 at p2's start is
-        # not taken for the start of the edge
-        high = k1_highs[(k1_highs > start) & (k1_highs < end)]
-        low = k1_lows[(k1_lows > start) & (k1_lows < high[0])] if len(high) else []
-        rise = high[0] - low[-1] if len(low) else None
         enable = ce_rises[(ce_rises > start) & (ce_rises < end)]
         enable = enable[0] if len(enable) else None
+        # k1 rests near its threshold between transfers and can cross it in the kick at p2's start, before
+        # the preset resets K1, so its decision is the first edge after the charging enable
+        after = start if enable is None else enable
+        k1 = k1_rises[(k1_rises > after) & (k1_rises < end)]
+        ce = ce_falls[(ce_falls > start) & (ce_falls < end + 5e-9)]
+        se = se_falls[(se_falls > start) & (se_falls < end + 5e-9)]
+        # the edge's 10% point is the last one before its first 90% point
+        high = k1_highs[(k1_highs > after) & (k1_highs < end)]
+        low = k1_lows[(k1_lows > after) & (k1_lows < high[0])] if len(high) else []
+        rise = high[0] - low[-1] if len(low) else None
         # the crossing K1 answered: the last zero of the virtual ground before k1's edge
         zeros = vx_zeros[(vx_zeros > start) & (vx_zeros < k1[0])] if len(k1) else []
         probe = end - 1e-9

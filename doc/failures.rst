@@ -515,3 +515,14 @@ stand-alone K1 that wiring added about 1 ns to its decision (0.33 ns from the la
 from buf), and on the extracted core int_offset read 2 to 9 mV above the schematic (run AY). K1's
 nodes now run on local metal3 rows over its own devices, with its output stage in the order of its
 nets, which takes the latch nodes to 20 fF and the preamplifier outputs to 37 fF (run AZ).
+
+The stop figure took k1's rest level for a decision
+---------------------------------------------------
+
+Between transfers K1's inputs sit at its threshold, so k1 rests near mid-supply, and the kick of the
+virtual ground as p2 starts can carry it past half the supply for a few hundred picoseconds before
+the preset resets K1. xfer_ctl ignores it, because its hold node is precharged through the preset,
+but the integrator's post script took the first rising edge of k1 in p2 for K1's decision. With the
+present K1 that edge fell just after p2's own edge in one transfer at ss_cold, 2 MHz, and stop_ns read
+104.2 ns (run BD). The post script now takes K1's decision as the first edge after the charging
+enable, which gives 0.69 ns on the same record, and a unit test plants such an edge.

@@ -46,6 +46,16 @@ Runs of the offset repair
 - **BB**: the same with the charge balance recentred (CDA the smallest plate, CDB 26 fF): 16.8 mV on
   the schematic and 19.1 mV on the extracted core, with the nominal deck's figures on the schematic
   between -0.93 and +1.94 mV.
+- **BC**: the int_offset part of ``make steps`` on the netlists of 669b456: at 8 MHz the three
+  figures read 0.164, -0.927 and 1.938 mV without a step limit and 0.027, -0.916 and 1.773 mV with a
+  0.05 ns limit; the limited run's 2 MHz part stopped at 10 us on "timestep too small" (6.25e-23 s),
+  where a clock edge and a corner of the reset waveform meet. The deck without a limit took 78,102
+  and 80,051 Newton iterations in its two parts (28 clocks each).
+- **BD**: ``.ci/run`` on a clean clone of 669b456 on this machine's 8 cores with HOME unset and
+  nothing else running: 51.2 minutes and 355.5 CPU-minutes. ``SIGNOFF FAIL`` for the whole modulator
+  on transfer_stop alone (104.2 ns at ss_cold, 2 MHz, a crossing of k1 at p2's start taken for K1's
+  decision; 0.69 ns with the corrected post script on the same record) and ``SIGNOFF OPEN`` for the
+  drawn core, both planted faults caught. Its figures are in the README.
 
 Runs of the charge balance and the drawn core
 ---------------------------------------------

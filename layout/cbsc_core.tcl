@@ -114,14 +114,14 @@ set baln {
     md3   nfet_01v8_lvt 0.42 0.15 td spd tdb vss
 }
 
-set vxnrow {
+set vxnnfets {
     s3n   nfet_01v8_lvt 1.6 0.15 t2 le vxn vss
     gap   - 1.8 0 - - - -
     s4n   nfet_01v8_lvt 1.6 0.15 t1 le vxn vss
     gap   - 1.8 0 - - - -
 }
 
-set vxprow {
+set vxnpfets {
     s3p   pfet_01v8_lvt 3.7 0.35 t2 leb vxn vdd
     gap   - 1.8 0 - - - -
     s4p   pfet_01v8_lvt 3.7 0.35 t1 leb vxn vdd
@@ -458,8 +458,8 @@ set top {
     tailrow    pfets
     baln       nfets
     balance    caps
-    vxnrow     nfets
-    vxprow     pfets
+    vxnnfets     nfets
+    vxnpfets     pfets
     lsn        nfets
     lsrow      pfets
     cxcap      caps

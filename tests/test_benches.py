@@ -211,6 +211,19 @@ def test_integrator_k1_rise_ignores_a_kick_at_the_start_of_p2():
     assert integrator.figures(time, waves, 1.8, 125e-9)["k1_rise_ns"] < 0.06
 
 
+def test_integrator_stop_ignores_k1_crossing_before_the_enable():
+    # k1 rising past half the supply just after p2 starts and falling again before the enable, as it
+    # does from rest near its threshold
+    time, waves = synthetic_integrator(stop=0.5e-9)
+    phase = time % 125e-9
+    early = (phase > 125e-9 / 2 + 2.2e-9) & (phase < 125e-9 / 2 + 2.8e-9)
+    waves["k1"] = np.where(early, 1.8, waves["k1"])
+    result = integrator.figures(time, waves, 1.8, 125e-9)
+    assert result["stop_ns"] == pytest.approx(0.5, abs=0.1)
+    assert result["k1_rise_ns"] < 0.06
+    assert result["crossed"] == 42
+
+
 def test_integrator_stop_grows_with_a_slower_flip_flop():
     fast = integrator.figures(*synthetic_integrator(stop=0.5e-9), 1.8, 125e-9)
     slow = integrator.figures(*synthetic_integrator(stop=2e-9), 1.8, 125e-9)

@@ -88,95 +88,75 @@ schematic of cbsc_core.
 
 ## Results
 
-Every figure in these tables is from the transistor schematic, none from an extracted layout or the
-model (the Layout section gives the extracted core's). The runs are listed below the tables, and
-doc/runs.rst keeps every earlier run with its figures. The integrator bench holds int1's state across
-its sweep as the loop does, so each step is the difference of two end states, and inl_pct is the
-largest deviation once gain, offset and the step's share of the state before it (pole_error_pct) are
-fitted; the plain straight-line fit is printed beside it as inl_raw_pct.
+Every figure in these tables is from the transistor schematic, except the offset row's second figure,
+which is from the extracted core, and none is from the model (the Layout section gives the extracted
+core's other figures). The runs are listed below the tables, and doc/runs.rst keeps every earlier
+run with its figures. The integrator bench holds int1's state across its sweep as the loop does, so
+each step is the difference of two end states, and inl_pct is the largest deviation once gain, offset
+and the step's share of the state before it (pole_error_pct) are fitted; the plain straight-line fit
+is printed beside it as inl_raw_pct.
 
 | Figure | Row | Limit | tt, 8 MHz | tt, 2 MHz | Worst corner | Status | Run |
 |---|---|---|---|---|---|---|---|
-| Transfer margin (margin_ns) | transfer_margin_8m, _2m | >= 10 ns (8 MHz), >= 40 ns (2 MHz) | 24.8 ns | 136.0 ns | 10.37 ns at ss_hot, 8 MHz; 108.5 ns at ss_cold, 2 MHz | met | AP |
-| Transfer nonlinearity (inl_pct, input-referred) | transfer_inl | <= 0.1% | 0.160% | 0.055% | 0.286% at ss_cold, 8 MHz; at most 0.066% at 2 MHz | missed | AP |
-| K1 edge to current off and S open (stop_ns) | transfer_stop | <= 3 ns | 0.54 ns | 0.57 ns | 0.76 ns at ss_hot, 2 MHz | met | AP |
-| DAC middle-level error (dac_mid_mv, input-referred) | dac_mid (project) | <= 0.5 mV | 3.56 mV | 2.35 mV | 26.8 mV at ss_cold, 8 MHz; met only at ss_hot, 2 MHz (0.43 mV) | missed | AP |
-| Offset, systematic plus 3 sigma over 30 seeds at tt (offset_mv) | offset | within +-25 mV | | | 1.14 to 3.88 mV (mean minus and plus 3 sigma of each seed's worst figure over the two modes and three input common modes) | met | AP |
-| CMFB settling after its control voltage is pushed 0.2 V (settle_cycles) | cmfb_settle | <= 16 clocks | 5 | | 5 at ss_hot and ff_cold | met | AP |
-| Output common mode at S, 0 and +-0.8 V of input (cm_error_mv) | cm_error (stretch) | <= 30 mV | 23.1 mV | | 35.2 mV at ss_cold | missed (stretch) | AP |
-| Bias start-up into a 10 to 30 uA window, 1 and 100 us supply ramps (start_us) | bias_startup | <= 5 us | 0.037 us | | 1.67 us at ss_cold | met | AP |
-| Switch on-resistance, 0.5 to 1.3 V (ron_max_kohm) | tgate_ron | <= 6 kohm | 2.38 kohm | | 5.78 kohm at ss_cold | met | AP |
-| Switch leakage, 1 pF over 250 ns (leak_mv) | tgate_leak | <= 0.1 mV | 0.0002 mV | | 0.0004 mV at ss_hot | met | AP |
-| DC error, 128 clocks at -0.5, 0, +0.5 FS (error_pct) | dc_error, dc_error_tt | <= 2% FS | 0.39% | 0.39% | 0.78% (two codes in 128) at ss_hot and ss_cold, 8 MHz | met | AP |
-| Power from VDD, VREFP, VREFN and VCM (power_mw) | power_8m, power_2m | <= 1.5 mW (8 MHz), <= 1.0 mW (2 MHz) | 0.91 mW | 0.32 mW | | met | AP |
+| Transfer margin (margin_ns) | transfer_margin_8m, _2m | >= 10 ns (8 MHz), >= 40 ns (2 MHz) | 26.9 ns | 149.9 ns | 13.8 ns at ss_hot, 8 MHz; 124.4 ns at ss_cold, 2 MHz | met | BD |
+| Transfer nonlinearity (inl_pct, input-referred) | transfer_inl | <= 0.1% | 0.246% | 0.071% | 0.246% at tt, 8 MHz; at most 0.086% at 2 MHz | missed | BD |
+| K1 edge to current off and S open (stop_ns) | transfer_stop | <= 3 ns | 0.53 ns | 0.55 ns | 0.75 ns at ss_hot, 2 MHz | met | BD |
+| DAC middle-level error (dac_mid_mv, input-referred) | dac_mid (project) | <= 0.5 mV | 3.21 mV | 2.35 mV | 29.1 mV at ss_cold, 8 MHz; met only at ss_hot, 2 MHz (0.44 mV) | missed | BD |
+| Offset, systematic plus 3 sigma over 30 seeds at tt (offset_mv) | offset | within +-25 mV | | | 16.8 mV on the schematic, 19.1 mV on the extracted core (each seed's worst figure over the two modes and three input common modes) | met | BD |
+| CMFB settling after its control voltage is pushed 0.2 V (settle_cycles) | cmfb_settle | <= 16 clocks | 5 | | 5 at tt, ss_hot and ff_cold | met | BD |
+| Output common mode at S, 0 and +-0.8 V of input (cm_error_mv) | cm_error (stretch) | <= 30 mV | 17.8 mV | | 29.3 mV at ss_cold | met (stretch) | BD |
+| Bias start-up into a 10 to 30 uA window, 1 and 100 us supply ramps (start_us) | bias_startup | <= 5 us | 0.021 us | | 1.33 us at ss_cold | met | BD |
+| Switch on-resistance, 0.5 to 1.3 V (ron_max_kohm) | tgate_ron | <= 6 kohm | 2.38 kohm | | 5.78 kohm at ss_cold | met | BD |
+| Switch leakage, 1 pF over 250 ns (leak_mv) | tgate_leak | <= 0.1 mV | 0.0002 mV | | 0.0004 mV at ss_hot | met | BD |
+| DC error, 128 clocks at -0.5, 0, +0.5 FS (error_pct) | dc_error, dc_error_tt | <= 2% FS | 0.39% | 0.39% | 0.39% (one code in 128) at every corner but ss_cold, 8 MHz (0%) | met | BD |
+| Power from VDD, VREFP, VREFN and VCM (power_mw) | power_8m, power_2m | <= 1.5 mW (8 MHz), <= 1.0 mW (2 MHz) | 1.28 mW | 0.59 mW | | met | BD |
 | Model, noise, SNDR, dsm_ctrl and its flow | model_match, noise_*, sndr_*, logic_*, flow_* | | | | | not built | |
 
 Figures beside the rows, from the same runs:
 
 | Figure | tt, 8 MHz | tt, 2 MHz | Worst corner | Run |
 |---|---|---|---|---|
-| Enable to the crossing of the shortest ramp (cross_ns) | 14.4 ns | 49.5 ns | 9.27 ns at ff_cold, 8 MHz | AP |
-| Virtual-ground move in the first ns after the enable (vx_jump_mv) | 79.8 mV | 87.5 mV | 101.8 mV at ss_cold, 2 MHz | AP |
-| Output common mode at the transfer's end (cm_end_mv) | 10.7 mV | 4.0 mV | 18.4 mV at ss_cold, 8 MHz | AP |
-| K1 rise, 10 to 90% (k1_rise_ns), aim 0.3 ns | 0.176 ns | 0.260 ns | 0.354 ns at ss_cold, 2 MHz | AP |
-| Bitstream offset at zero input (mod_dc offset_mv) | 6.25 mV | 6.25 mV | 6.25 mV (one code in 128) at every corner but ss_cold, 2 MHz (0 mV) | AP |
-| Largest one-step error against the loop equations, int1 / int2 (make loop, u = 0 and 0.4 V), aims 3 / 5 mV | 6.7 / 2.1 mV | 12.9 / 10.9 mV, int2's in the first 15 clocks after reset | | AJ |
-| mod_dc at tt, 8 MHz over 5 mismatch seeds (make mismatch): error_pct, bitstream offset, power_mw | 0.39 to 0.78%, -6.25 to -50.0 mV, 0.81 to 0.94 mW | | | AE |
-| Newton iterations a clock of the whole modulator (make cost) | 3,700 | 3,839 | 4,217 at ff_cold, 8 MHz | U |
+| Enable to the crossing of the shortest ramp (cross_ns) | 13.5 ns | 45.0 ns | 9.06 ns at ff_cold, 8 MHz | BD |
+| Virtual-ground move in the first ns after the enable (vx_jump_mv) | 78.1 mV | 73.7 mV | 98.0 mV at ss_cold, 2 MHz | BD |
+| Output common mode at the transfer's end (cm_end_mv) | 10.9 mV | 4.7 mV | 17.8 mV at ss_cold, 8 MHz | BD |
+| K1 rise, 10 to 90% (k1_rise_ns), aim 0.3 ns | 0.096 ns | 0.242 ns | 0.338 ns at ss_hot, 2 MHz | BD |
+| Offset figures of the nominal deck, VCM / +20 mV / -20 mV (int_offset) | 0.16 / -0.93 / 1.94 mV | 0.05 / 1.07 / 0.06 mV | | BB |
+| Bitstream offset at zero input (mod_dc offset_mv) | 0 mV | 6.25 mV | 6.25 mV (one code in 128) at tt, 2 MHz and ff_cold in both modes | BD |
+| Largest one-step error against the loop equations, int1 / int2 (make loop, u = 0 and 0.4 V), aims 3 / 5 mV | 6.7 / 2.1 mV | 12.9 / 10.9 mV, int2's in the first 15 clocks after reset | | AJ, K1 before the offset repair |
+| mod_dc at tt, 8 MHz over 5 mismatch seeds (make mismatch): error_pct, bitstream offset, power_mw | 0.39 to 0.78%, -6.25 to -50.0 mV, 0.81 to 0.94 mW | | | AE, K1 before the offset repair |
+| Newton iterations a clock of the whole modulator (make cost) | 3,700 | 3,839 | 4,217 at ff_cold, 8 MHz | U, K1 before the offset repair |
 | Sine at -5 dBFS, 1024 clocks: fitted amplitude, SNDR of that record | -4.98 dBFS, 68.9 dB | -4.96 dBFS, 76.7 dB | | N, older netlists |
 
 Runs:
 
-- **AP**: `.ci/run` on a clean clone of 51d6c10 (the charge balance on vxp, the loop-state benches,
-  C1 and C2 as unit capacitors and the drawn core), on this machine's 8 cores with HOME unset. It ended
-  `SIGNOFF FAIL` on one item only, because the pending list still held the offset row, which it met.
-  The row was then taken off the list; nothing else changed.
-- **AJ**: `make loop`'s simulation on the netlists of 76dad36, with the charge balance.
-- **K**: `.ci/run` on a clean clone of c8b38a6 on this machine's 8 cores, with HOME unset and
-  nothing else running, which ends in `signoff run signoff/dsm.toml`. Every row ran at its own
-  corners (tt, ss_hot, ss_cold and ff_cold, in both modes where the row has them), the offset row
-  with its 30 fixed seeds at tt. The figures are read from the run's records and report.
-- **U**: `make cost`'s bench on the same netlists at tt in both modes, and at ss_hot and ff_cold at
-  8 MHz, two runs at once.
-- **AG**: `.ci/run` on a clean clone of b3da466, under the same conditions as run K.
-- **AA**: the cost and integrator benches at tt on the same netlists, with one tolerance changed at
-  a time (doc/runs.rst, "Tolerances tried for the cost").
-- **AB**: `make crossings` on the same netlists: each block's shortest bench at the three corner
-  crossings that the specification's ranges allow and its four corners leave out.
-- **AD**: `make steps` on the same netlists (see Simulation settings).
-- **AE**: `make mismatch` on the same netlists.
-- **AF**: `make loop` on the same netlists.
-- **AH**: `make loop_steps` on the same netlists.
+- **BD**: `.ci/run` on a clean clone of 669b456 (the offset repair) on this machine's 8 cores with
+  HOME unset, which ends in `signoff run` on signoff/dsm.toml and signoff/cbsc_core.toml. Every row ran
+  at its own corners (tt, ss_hot, ss_cold and ff_cold, in both modes where the row has them) and the
+  offset rows with their 30 fixed seeds at tt. The figures are read from the run's records and
+  reports; stop_ns and cross_ns at ss_cold, 2 MHz are those of the integrator's post script as
+  corrected afterwards (its K1 edge is the first after the charging enable), read from the same record.
+- **BE**: `.ci/run` on a clean clone of the commit with that correction, under the same conditions.
+- **BB**: int_offset over 30 seeds and its nominal deck at tt on the netlists of 669b456, on the
+  schematic and on the extracted core.
+- **AJ**, **AE**, **U**: `make loop`, `make mismatch` and `make cost` on netlists before the offset
+  repair (doc/runs.rst). They have not been rerun on the present K1.
+- **AB**: `make crossings` on the netlists of c8b38a6, not rerun since.
 - **N**: `make sine` on netlists older than the present clock generator and K1. The sine has not
   been run since, and the SNDR of a 1024-clock record is not the specification's figure, which
   comes from the model's 16384-point spectra (`doc/sine_8m.png`, `doc/sine_2m.png`).
 
-Run K ended `SIGNOFF OPEN` after 91.6 minutes of wall time and 655.6 CPU-minutes (39,235 s user,
-101 s system) on 8 cores, against the aims of 60 minutes and 200 CPU-minutes. The eight mod_dc runs
-took 63 to 71 minutes of ngspice time each, started 11 to 17 minutes into the run. 12 of the 24 spec
-items passed, among them transfer_inl at every corner for the first time. offset and dac_mid missed
-with the figures above, and the rows of the model, dsm_ctrl and its flow have nothing to run yet.
-The planted fault (tests/faults/vls_mode_swapped.patch, the level-shifter's mode inputs swapped) was
-caught: with it, transfer_margin_8m read -0.17 ns at tt with 1 of 42 transfers crossing, and
--0.15 to -0.22 ns at the other corners, against 19.95 ns or more without it.
+Run BD took 51.2 minutes of wall time and 355.5 CPU-minutes (21,263 s user, 66 s system) with
+nothing else running, against the aims of 60 minutes and 200 CPU-minutes; its eight mod_dc runs took
+21 to 25 minutes of ngspice time each. It ended `SIGNOFF FAIL` for the whole modulator on
+transfer_stop alone, because the post script then took a crossing of k1 at p2's start for K1's
+decision (104.2 ns at ss_cold, 2 MHz), and `SIGNOFF OPEN` for the drawn core. Both planted faults
+were caught. On the extracted core the integrator bench reads margin_ns 17.4 ns at tt and 29.4 ns at
+ff_cold, 8 MHz, and -0.52 ns at ss_cold, where the longest ramp of 42 does not cross in time.
 
-Run AP, on 51d6c10, took 109.1 minutes of wall time and 730.0 CPU-minutes (43,688 s user, 114 s
-system), with the drawn core's configuration beside the whole one and, for its last 10 minutes, a
-fault check of another clone on the same machine. The eight mod_dc runs started 22 to 31 minutes into
-the run. The offset row is met for the first time, at 3.88 mV: with C1 and C2 split into 20 unit
-capacitors for the layout, each seed's figure fell from about 12 mV (run AK, single capacitors, with
-the charge balance) to about 2 mV, so the shift network's capacitor mismatch, not K1's, set the
-per-clock offset. That has not been examined beyond these two runs. transfer_inl misses at 8 MHz on
-the loop-state bench, and the planted level-shifter fault was caught.
-
-At the corner crossings (run AB) every row met at the four corners holds except transfer_inl, which
-reads 0.118% at 8 MHz and 0.107% at 2 MHz at ss, 1.7 V, -40 C with low passives, and 0.102% at ff,
-1.7 V, 85 C, 8 MHz. doc/runs.rst has every crossing figure.
-
-Run AG, the same command on a clean clone of b3da466, which adds the records of runs AA to AH and the
-int_offset part of `make steps` to the circuits of run K, ended `SIGNOFF OPEN` with the same figures
-and verdicts after 91.3 minutes of wall time and 639.3 CPU-minutes (38,262 s user, 98 s system), the
-eight mod_dc runs taking 59 to 68 minutes of ngspice time each.
+At the corner crossings (run AB) every row met at the four corners held except transfer_inl, which
+read 0.118% at 8 MHz and 0.107% at 2 MHz at ss, 1.7 V, -40 C with low passives, and 0.102% at ff,
+1.7 V, 85 C, 8 MHz, on circuits before the loop-state benches, the charge balance and the offset
+repair. doc/runs.rst has every crossing figure.
 
 Every open row, with its best figure and the attempts made, and every part of the specification not
 built yet is listed in `signoff/pending`, which CI prints before `signoff run`.
@@ -233,34 +213,36 @@ input-referred at 8 MHz and 1.45 mV at 2 MHz:
 |---|---|---|---|
 | integrator, 8 MHz | margin_ns, inl_pct, dac_mid_mv | 31.23, 0.085, 0.72 | 30.89, 0.081, 0.69 |
 | integrator, 2 MHz | margin_ns, inl_pct, dac_mid_mv | 153.92, 0.086, 0.38 | 152.21, 0.084, 0.41 |
-| int_offset, 8 MHz | offset at VCM, +20 mV, -20 mV | -17.53, -17.96, -15.73 mV | -17.57, -18.05, -15.52 mV |
-| int_offset, 2 MHz | offset at VCM, +20 mV, -20 mV | -6.08, -7.33, -1.86 mV | -6.21, -7.42, -1.88 mV |
+| int_offset, 8 MHz (run BC) | offset at VCM, +20 mV, -20 mV | 0.16, -0.93, 1.94 mV | 0.03, -0.92, 1.77 mV |
+| int_offset, 2 MHz (run BC) | offset at VCM, +20 mV, -20 mV | 0.05, 1.07, 0.06 mV | stopped at 10 us |
 
-The cmfb bench settles in 10 clocks with either setting, with cm_error_mv 14.90 and 14.07 mV, and
+The int_offset rows are on the K1 of the offset repair, with RST_N held for 16 clocks; the limited run's 2 MHz part stopped at 10 us with "timestep too small" (6.25e-23 s), where a clock edge and a corner of the reset waveform meet, so that mode has no comparison on this K1, and the integrator, cmfb and bias benches have not been compared on it. The cmfb bench settles in 10 clocks with either setting, with cm_error_mv 14.90 and 14.07 mV, and
 the bias bench starts in 0.0368 and 0.0344 us (run AD). The loop bench at 8 MHz and 0.4 V gives
 one-step figures within 0.56 mV of its 0.05 ns reference (run AH). mod_dc and sine have no such
 comparison, because a 0.05 ns limit over 410 clocks of the whole modulator would take about 3 hours
 of one core at 8 MHz and about 11 at 2 MHz, from run R's time; the loop bench stands in for them.
 
-ngspice's effort, from each deck's `rusage` in run K at tt (run U for the cost bench), counts Newton
-iterations, because the time of an iteration doubles when eight runs share the machine:
+ngspice's effort, from each deck's `rusage` in run BD at tt (run U for the cost bench, before the
+offset repair), counts Newton iterations, because the time of an iteration depends on how many runs
+share the machine:
 
 | Bench | Clocks | Accepted timepoints | Rejected | Newton iterations | Newton iterations a clock | ngspice time |
 |---|---|---|---|---|---|---|
-| integrator, 8 MHz | 60 | 35,863 | 13,694 | 185,288 | 3,088 | 277 s |
-| integrator, 2 MHz | 60 | 36,977 | 14,027 | 191,936 | 3,199 | 283 s |
-| int_offset, seed 1, 8 then 2 MHz | 12 + 12 | 13,253 | 4,999 | 68,816 | 2,867 | 44 + 36 s |
-| cmfb | 40 | 22,329 | 9,090 | 122,415 | 3,060 | 357 s |
-| bias | 20 us | 98 | 31 | 416 | | 0.05 s |
-| tgate | 1.6 us | 1,485 | 234 | 5,170 | | 0.06 s |
-| mod_dc, 8 MHz | 410 | 273,520 | 117,700 | 1,510,509 | 3,684 | 3,828 s |
-| mod_dc, 2 MHz | 410 | 282,550 | 118,461 | 1,539,456 | 3,755 | 4,007 s |
+| integrator, 8 MHz | 91 | 69,422 | 18,641 | 263,156 | 2,892 | 385 s |
+| integrator, 2 MHz | 91 | 70,781 | 18,801 | 267,620 | 2,941 | 385 s |
+| int_offset, seed 1, 8 then 2 MHz | 28 + 28 | 42,126 | 11,675 | 158,540 | 2,831 | 102 + 103 s |
+| cmfb | 56 | 43,467 | 11,809 | 168,604 | 3,011 | 335 s |
+| bias | 20 us | 250 | 67 | 1,033 | | 0.14 s |
+| tgate | 1.6 us | 1,719 | 234 | 5,696 | | 0.03 s |
+| mod_dc, 8 MHz | 410 | 394,692 | 118,671 | 1,514,400 | 3,694 | 1,294 s |
+| mod_dc, 2 MHz | 410 | 396,356 | 117,115 | 1,535,280 | 3,745 | 1,256 s |
 | cost, 8 MHz (run U) | 18 | 12,123 | 5,287 | 66,608 | 3,700 | 101 s |
 | cost, 2 MHz (run U) | 18 | 12,481 | 5,279 | 69,095 | 3,839 | 109 s |
 
-The whole modulator takes about 3,700 to 3,800 Newton iterations a clock at tt, against the aim of
-1,750, and an iteration took about 2.5 ms in run K with eight runs on the machine against about
-1.5 ms in run U with two. Most points fall in the few nanoseconds after each phase edge, where the
+The whole modulator takes about 3,700 Newton iterations a clock at tt, against the aim of 1,750. An
+iteration took about 0.85 ms in run BD and about 2.5 ms in run K, each with up to eight runs at once
+on this machine's 8 cores, and about 1.5 ms in run U with two; the cause of the difference between
+BD and K has not been traced. Most points fall in the few nanoseconds after each phase edge, where the
 integrators, switches and quantizer answer it, and at each integrator's crossing; clkgen itself adds
 about 1% (doc/runs.rst, run Z). Looser tolerances would halve the cost (1,740 iterations a clock
 with chgtol 1e-14 and trtol 7, 1,017 with ngspice's defaults), but they move the integrator's
